@@ -1,0 +1,114 @@
+Design review
+=============
+
+The plan of lynstage was reviewed before any circuit existed, and again in a second round on the
+plan and the specification. Each finding below was worked as a concrete failing case, and the plan
+was changed for it. No limit of the specification was eased. The last column names the test or
+run in this project that fails if the fault comes back.
+
+First round
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The digitizer sampled at strobe and the logic registered on the same edge, so each code was
+       paired with the decisions of the next conversion. Every jump read about -1640 codes and
+       Newton-Raphson diverged.
+     - serious
+     - The bench digitizer is a continuous quantizer, and the logic's input register is the only
+       sampler. At strobe n it takes the code and the decisions of conversion n.
+     - ``tests/test_records.py`` (a one-conversion lag must be detected); the stage bench at tt,
+       which checks the engine's output against the reference arithmetic.
+   * - R2
+     - Widening the ladder feeds by 11.4 mV moved no level across a threshold, so ``shift_lsb``
+       compared two calibrations and tested nothing.
+     - serious
+     - The shifted run moves ladp and ladn 11.4 mV towards each other, so the outer thresholds move
+       inwards by 20 mV and about eight levels change region.
+     - The stage bench counts the levels whose thermometer code changes and exits non-zero below six.
+   * - R3
+     - A best-fit line through the reconstructed levels hid any error in alpha (a lost unit 16, a
+       factor of two, too few Newton-Raphson steps).
+     - serious
+     - ``error_lsb`` holds the slope at 1 and removes only the mean offset.
+     - ``tests/test_figures.py`` (a 1% gain error fails the 1 LSB bound at full scale); the stage
+       bench.
+   * - R4
+     - In calibration the bus settles slowly through a ladder tap, so the last state of the
+       measured unit leaked into each jump and bent the prefix sums by about 1 LSB.
+     - serious
+     - Phase pr shorts the two bottom plates of every MDAC unit and comparator capacitor before
+       each sample, and each step runs in the order A B B A.
+     - The stage bench (corners pending); ``tests/test_calibration.py`` checks the A B B A
+       averaging.
+   * - R5
+     - At ss_cold a standard transmission gate is off from about 0.89 V to 1.02 V, so mid-rail
+       switches (summing-node reset, output short, bottom-plate shorts, calibration mux, tap
+       switches) left about 5 LSB of the last residue.
+     - serious
+     - Every mid-rail switch uses lvt devices or a boosted gate, with at least 0.15 V of overdrive
+       at ss_cold.
+     - The settle bench and the ladder on-resistance deck print each switch's on-resistance at
+       every corner.
+   * - R6
+     - Two stage transients in parallel, four corners and a fault aimed at the stage row did not
+       fit the CI time.
+     - serious
+     - The stage command runs its two transients one after the other, hd3 runs without decisions
+       or logic, and every planted fault aims at a short bench.
+     - The CI log's time per bench.
+   * - R7
+     - The noise budget left out the summing-node share of kT/C and the bus.
+     - minor
+     - The budget carries both terms, and the amplify phase is held to 120 uV at ss_hot.
+     - The noise bench prints the kT/C and amplify terms apart.
+   * - R8
+     - An offset-binary code would shift the corrected output by 2048/alpha codes, and the
+       headroom gain gives alpha near 1.39, outside the range first stated.
+     - minor
+     - The code is two's complement with 0 at zero residue, and alpha is stated as 1.35 to 1.70.
+     - ``tests/test_records.py`` decodes a known code sequence.
+
+Second round
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - With 16 equal capacitors a logic that assigned the jumps to the wrong units, or used
+       j x beta_16 / 16, still passed. With units 1 to 8 1% large and 9 to 16 1% small, the error
+       would be about 2.5 LSB.
+     - serious
+     - The stage runs give the 16 units fixed, unequal errors near +/-1% (unit 16 included)
+       through the mdac_core parameters e1 to e16.
+     - The stage bench at tt (nominal and shifted runs).
+   * - S2
+     - No bench measured the sampling skew between the MDAC and the comparators, which the model
+       and the residue range depend on. A 1 ns skew at 9.7 MHz full scale would push the residue
+       past the digitizer's 200 mV.
+     - serious
+     - A short transistor bench with live decisions and a full-scale 9.7 MHz input at every
+       corner, whose skew the model takes, and a model back end that clips at 200 mV.
+     - Not built yet (listed in signoff/pending under ``skew-bench``).
+   * - S3
+     - The logic changed the forcing at strobe, 0.5 ns before p2 fell, so a real next stage would
+       sample a residue already moving.
+     - serious
+     - The logic captures at the strobe's rising edge (48.5 ns) and changes every control at its
+       falling edge (49.2 ns), after p2 and pc fall.
+     - The logic's cosimulation test, which checks that no control moves while p2 is high.

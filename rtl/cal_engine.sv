@@ -1,0 +1,88 @@
+// Calibration engine
+
+module cal_engine #(
+    parameter int FRAC = 24
+) (
+    input  logic               strobe,
+    input  logic               rst_n,
+    input  logic [6:0]         count,
+    input  logic signed [11:0] code,
+    input  logic [3:0]         ones,
+    output logic signed [18:0] beta_ones,
+    output logic signed [18:0] beta_mid,
+    output logic [FRAC+1:0]    recip,
+    output logic               ready
+);
+
+  localparam logic [FRAC+1:0] HALF = 1 << (FRAC - 1);
+  localparam logic signed [FRAC+10:0] RECIP_MAX = (1 <<< (FRAC + 2)) - 1;
+
+  logic               active;
+  logic [3:0]         step;
+  logic signed [13:0] diff, jump;
+  logic signed [18:0] beta [1:15];
+  logic signed [18:0] beta_total, beta_step;
+  logic [2:0]         solved;
+
+  assign active = !count[6];
+  assign step   = count[5:2];
+  assign jump   = diff + 14'(code);
+
+  // Newton-Raphson step x(2 - alpha x), alpha = beta_total / 2^15
+  function automatic logic [FRAC+1:0] newton(input logic signed [18:0] total,
+                                             input logic [FRAC+1:0] x);
+    logic signed [FRAC+2:0]    x_signed;
+    logic signed [FRAC+21:0]   product;
+    logic signed [FRAC+7:0]    error;
+    logic signed [2*FRAC+11:0] next;
+    logic signed [FRAC+10:0]   scaled;
+    begin
+      x_signed = $signed({1'b0, x});
+      product  = (FRAC+22)'(total) * (FRAC+22)'(x_signed);
+      error    = (FRAC+8)'(2 <<< FRAC) - (FRAC+8)'(product >>> 15);
+      next     = (2*FRAC+12)'(x_signed) * (2*FRAC+12)'(error);
+      scaled   = (FRAC+11)'(next >>> FRAC);
+      if (scaled < 0) newton = '0;
+      else if (scaled > RECIP_MAX) newton = '1;
+      else newton = scaled[FRAC+1:0];
+    end
+  endfunction
+
+  // Accumulate A - B - B + A over each step
+  assign beta_step = (step == 4'd0) ? '0 : beta[step];
+
+  always_ff @(posedge strobe or negedge rst_n) begin
+    if (!rst_n) begin
+      diff       <= '0;
+      beta_total <= '0;
+      for (int j = 1; j <= 15; j++) beta[j] <= '0;
+    end else if (active) begin
+      case (count[1:0])
+        2'd0:    diff <= 14'(code);
+        2'd3: begin
+          if (step == 4'd15) beta_total <= beta_step + 19'(jump);
+          else beta[step+1] <= beta_step + 19'(jump);
+        end
+        default: diff <= diff - 14'(code);
+      endcase
+    end
+  end
+
+  // Select the prefix sums for the correction
+  assign beta_ones = (ones == 4'd0) ? '0 : beta[ones];
+  assign beta_mid  = beta[15];
+
+  // Solve 1/alpha, one step per conversion after calibration
+  always_ff @(posedge strobe or negedge rst_n) begin
+    if (!rst_n) begin
+      recip  <= '0;
+      solved <= '0;
+      ready  <= 1'b0;
+    end else if (!active && !ready) begin
+      recip  <= newton(beta_total, solved == 3'd0 ? HALF : recip);
+      solved <= solved + 3'd1;
+      ready  <= solved == 3'd3;
+    end
+  end
+
+endmodule

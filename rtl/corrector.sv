@@ -1,0 +1,49 @@
+// Code corrector
+
+module corrector #(
+    parameter int FRAC = 24
+) (
+    input  logic               strobe,
+    input  logic               rst_n,
+    input  logic               ready,
+    input  logic               active,
+    input  logic signed [11:0] code,
+    input  logic signed [18:0] beta_ones,
+    input  logic signed [18:0] beta_mid,
+    input  logic [FRAC+1:0]    recip,
+    output logic signed [15:0] corrected,
+    output logic               valid,
+    output logic               cal_done
+);
+
+  // Form 4(code + beta_j - beta_15 / 2), exact in quarter codes
+  logic signed [21:0]        quarter;
+  logic signed [FRAC+24:0]   product;
+  logic signed [FRAC+24:0]   rounded;
+  logic signed [22:0]        level;
+  logic signed [15:0]        limited;
+
+  always_comb begin
+    quarter = (22'(code) <<< 2) + (22'(beta_ones) <<< 1) - 22'(beta_mid);
+    product = (FRAC+25)'(quarter) * (FRAC+25)'($signed({1'b0, recip}));
+    rounded = product + (FRAC+25)'(1 <<< (FRAC + 1));
+    level   = 23'(rounded >>> (FRAC + 2));
+    if (level > 23'sd32767) limited = 16'sh7fff;
+    else if (level < -23'sd32768) limited = 16'sh8000;
+    else limited = 16'(level);
+  end
+
+  // Register the result with the captured code
+  always_ff @(posedge strobe or negedge rst_n) begin
+    if (!rst_n) begin
+      corrected <= '0;
+      valid     <= 1'b0;
+      cal_done  <= 1'b0;
+    end else begin
+      corrected <= limited;
+      valid     <= ready && !active;
+      cal_done  <= ready;
+    end
+  end
+
+endmodule
