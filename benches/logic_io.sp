@@ -13,25 +13,28 @@
 * Residue digitizer
 * Continuous 12-bit two's complement quantizer of v(outp) - v(outn), one LSB
 * being (vrefp - vrefn) / 8192. The logic's input register is its only sampler.
-.func residue_code(v) {max(-2048, min(2047, floor(v * 8192 / (vrefp - vrefn) + 0.5)))}
-.func residue_bit(c, w) {floor((c < 0 ? c + 4096 : c) / w) - 2 * floor((c < 0 ? c + 4096 : c) / (2 * w))}
-bcode0 q0 0 v = {vdd * residue_bit(residue_code(v(outp) - v(outn)), 1)}
-bcode1 q1 0 v = {vdd * residue_bit(residue_code(v(outp) - v(outn)), 2)}
-bcode2 q2 0 v = {vdd * residue_bit(residue_code(v(outp) - v(outn)), 4)}
-bcode3 q3 0 v = {vdd * residue_bit(residue_code(v(outp) - v(outn)), 8)}
-bcode4 q4 0 v = {vdd * residue_bit(residue_code(v(outp) - v(outn)), 16)}
-bcode5 q5 0 v = {vdd * residue_bit(residue_code(v(outp) - v(outn)), 32)}
-bcode6 q6 0 v = {vdd * residue_bit(residue_code(v(outp) - v(outn)), 64)}
-bcode7 q7 0 v = {vdd * residue_bit(residue_code(v(outp) - v(outn)), 128)}
-bcode8 q8 0 v = {vdd * residue_bit(residue_code(v(outp) - v(outn)), 256)}
-bcode9 q9 0 v = {vdd * residue_bit(residue_code(v(outp) - v(outn)), 512)}
-bcode10 q10 0 v = {vdd * residue_bit(residue_code(v(outp) - v(outn)), 1024)}
-bcode11 q11 0 v = {vdd * residue_bit(residue_code(v(outp) - v(outn)), 2048)}
+* Bit k of floor(x) is 1 exactly where sin(pi x / 2^k) is negative, so each bit
+* is read by a threshold bridge from a smooth 1 uV sine. A floor() in a B source
+* would jump between Newton iterations and cost 2.6 times the iterations.
+.func residue_level(v) {max(-2047.5, min(2047.5, v * 8192 / (vrefp - vrefn) + 0.5))}
+bcode0 q0 0 v = {-1e-6 * sin(3.141592653589793 * residue_level(v(outp) - v(outn)) / 1)}
+bcode1 q1 0 v = {-1e-6 * sin(3.141592653589793 * residue_level(v(outp) - v(outn)) / 2)}
+bcode2 q2 0 v = {-1e-6 * sin(3.141592653589793 * residue_level(v(outp) - v(outn)) / 4)}
+bcode3 q3 0 v = {-1e-6 * sin(3.141592653589793 * residue_level(v(outp) - v(outn)) / 8)}
+bcode4 q4 0 v = {-1e-6 * sin(3.141592653589793 * residue_level(v(outp) - v(outn)) / 16)}
+bcode5 q5 0 v = {-1e-6 * sin(3.141592653589793 * residue_level(v(outp) - v(outn)) / 32)}
+bcode6 q6 0 v = {-1e-6 * sin(3.141592653589793 * residue_level(v(outp) - v(outn)) / 64)}
+bcode7 q7 0 v = {-1e-6 * sin(3.141592653589793 * residue_level(v(outp) - v(outn)) / 128)}
+bcode8 q8 0 v = {-1e-6 * sin(3.141592653589793 * residue_level(v(outp) - v(outn)) / 256)}
+bcode9 q9 0 v = {-1e-6 * sin(3.141592653589793 * residue_level(v(outp) - v(outn)) / 512)}
+bcode10 q10 0 v = {-1e-6 * sin(3.141592653589793 * residue_level(v(outp) - v(outn)) / 1024)}
+bcode11 q11 0 v = {-1e-6 * sin(3.141592653589793 * residue_level(v(outp) - v(outn)) / 2048)}
 
 * Input bridges
 .model logic_io_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p
+.model logic_io_bit adc_bridge in_low=0 in_high=0 rise_delay=10p fall_delay=10p
 acode [q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0]
-+ [code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0] logic_io_in
++ [code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0] logic_io_bit
 adec [ d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 ]
 + [ dec15 dec14 dec13 dec12 dec11 dec10 dec9 dec8 dec7 dec6 dec5 dec4 dec3 dec2 dec1 ] logic_io_in
 aclock [rst_n strobe] [reset_n clock] logic_io_in

@@ -1,0 +1,145 @@
+Loop gain of the MDAC in the amplify phase
+
+.param decon=1
+
+* supply and bench levels, 50 ohm each
+vdd vdd 0 {vdd}
+vrefp_src vrefp_s 0 {vrefp}
+rrefp vrefp_s vrefp 50
+vrefn_src vrefn_s 0 {vrefn}
+rrefn vrefn_s vrefn 50
+vcmi_src vcmi_s 0 1.1
+rvcmi vcmi_s vcmi 50
+vcm_src vcm_s 0 {vcm}
+rvcm vcm_s vcm 50
+vlow_src low_s 0 0
+vhigh_src high_s 0 {vdd}
+vdec_src dec_s 0 {decon*vdd}
+
+* amplify phase, region 8 decisions
+rp1 low_s p1 50
+rp1e low_s p1e 50
+rp2 high_s p2 50
+rpr low_s pr 50
+rswap low_s swap 50
+rd1 dec_s d1 50
+rdb1 low_s db1 50
+rd2 dec_s d2 50
+rdb2 low_s db2 50
+rd3 dec_s d3 50
+rdb3 low_s db3 50
+rd4 dec_s d4 50
+rdb4 low_s db4 50
+rd5 dec_s d5 50
+rdb5 low_s db5 50
+rd6 dec_s d6 50
+rdb6 low_s db6 50
+rd7 dec_s d7 50
+rdb7 low_s db7 50
+rd8 dec_s d8 50
+rdb8 low_s db8 50
+rd9 low_s d9 50
+rdb9 dec_s db9 50
+rd10 low_s d10 50
+rdb10 dec_s db10 50
+rd11 low_s d11 50
+rdb11 dec_s db11 50
+rd12 low_s d12 50
+rdb12 dec_s db12 50
+rd13 low_s d13 50
+rdb13 dec_s db13 50
+rd14 low_s d14 50
+rdb14 dec_s db14 50
+rd15 low_s d15 50
+rdb15 dec_s db15 50
+
+* idle bus, gate lines low
+rbusp vcm busp 50
+rbusn vcm busn 50
+rgatep low_s gatep 50
+rgaten low_s gaten 50
+
+* MDAC
+xswitch busp busn gatep gaten d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ db1 db2 db3 db4 db5 db6 db7 db8 db9 db10 db11 db12 db13 db14 db15
++ swap p2 pr vrefp vrefn bp1p bp2p bp3p bp4p bp5p bp6p bp7p bp8p bp9p bp10p bp11p bp12p bp13p bp14p bp15p bp16p
++ bp1n bp2n bp3n bp4n bp5n bp6n bp7n bp8n bp9n bp10n bp11n bp12n bp13n bp14n bp15n bp16n vdd 0 mdac_switches
+xcore bp1p bp2p bp3p bp4p bp5p bp6p bp7p bp8p bp9p bp10p bp11p bp12p bp13p bp14p bp15p bp16p
++ bp1n bp2n bp3n bp4n bp5n bp6n bp7n bp8n bp9n bp10n bp11n bp12n bp13n bp14n bp15n bp16n sump sumn ampp ampn outp outn p1 p1e vcmi vdd 0 mdac_core
+
+* DC levels of the floating summing nodes and of the shorted unit 16, silent
+rbias_sump sump vcmi 1g noisy=0
+rbias_sumn sumn vcmi 1g noisy=0
+rbias_u16p bp16p vcm 1g noisy=0
+rbias_u16n bp16n vcm 1g noisy=0
+
+* next stage, 400 fF a side, joined in p2 and emptied in p1
+xmlbn p2b p2 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmlbp p2b p2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmlcn p1b p1 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmlcp p1b p1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmljpn outp p2 loadp 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmljpp outp p2b loadp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xclp loadp 0 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+xmljnn outn p2 loadn 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmljnp outn p2b loadn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xcln loadn 0 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+xmlen loadp p1 loadn 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmlep loadp p1b loadn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* loop break between the opamp outputs and the MDAC outputs
+vprobe_p outp ampp dc 0 ac 1
+vprobe_n outn ampn dc 0 ac 1 180
+iprobe_p 0 outp dc 0 ac 0
+iprobe_n 0 outn dc 0 ac 0 180
+
+.control
+set num_threads=1
+save outp outn ampp ampn vprobe_p#branch vprobe_n#branch
+
+* inject a voltage
+ac dec 40 1k 100g
+let tv = -(v(ampp) - v(ampn))/(v(outp) - v(outn))
+
+* inject a current
+alter @vprobe_p[acmag] = 0
+alter @vprobe_n[acmag] = 0
+alter @iprobe_p[acmag] = 1
+alter @iprobe_n[acmag] = 1
+ac dec 40 1k 100g
+let ia = -(i(vprobe_p) - i(vprobe_n))
+let ti = -ia/(ia + 2)
+
+* combine the two (double injection)
+let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let tmag = abs(t)
+let tph = 180/pi*cph(t)
+
+* find the unity-gain crossing
+let n = length(tmag)
+let k = 1
+let found = 0
+while k < n
+  if found = 0
+    if tmag[k] < 1
+      let found = k
+    end
+  end
+  let k = k + 1
+end
+if found = 0
+  echo "loop gain never falls below 1"
+  quit 1
+end
+let k0 = found - 1
+let x = (0 - db(tmag[k0]))/(db(tmag[found]) - db(tmag[k0]))
+let fu = real(frequency[k0]) * (real(frequency[found])/real(frequency[k0]))^x
+let ph = tph[k0] + x*(tph[found] - tph[k0])
+let phase_margin_deg = 180 + ph
+let dc_loop_gain = tmag[0]
+let unity_mhz = fu/1e6
+echo "dc_loop_gain = $&dc_loop_gain"
+echo "unity_mhz = $&unity_mhz"
+echo "phase_margin_deg = $&phase_margin_deg"
+.endc
+.end

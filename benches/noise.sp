@@ -1,0 +1,248 @@
+Input-referred noise of the residue amplifier
+
+* phase levels, amplify phase unless raised
+.param p1on=0 p1eon=0 p2on=1 decon=1
+
+* supply and bench levels, 50 ohm each
+vdd vdd 0 {vdd}
+vrefp_src vrefp_s 0 {vrefp}
+rrefp vrefp_s vrefp 50
+vrefn_src vrefn_s 0 {vrefn}
+rrefn vrefn_s vrefn 50
+vcmi_src vcmi_s 0 1.1
+rvcmi vcmi_s vcmi 50
+vcm_src vcm_s 0 {vcm}
+rvcm vcm_s vcm 50
+vlow_src low_s 0 0
+vhigh_src high_s 0 {vdd}
+vdec_src dec_s 0 {decon*vdd}
+
+* amplify phase, region 8 decisions
+vp1_src p1_s 0 {p1on*vdd}
+rp1 p1_s p1 50
+vp1e_src p1e_s 0 {p1eon*vdd}
+rp1e p1e_s p1e 50
+vp2_src p2_s 0 {p2on*vdd}
+rp2 p2_s p2 50
+rpr low_s pr 50
+rswap low_s swap 50
+rd1 dec_s d1 50
+rdb1 low_s db1 50
+rd2 dec_s d2 50
+rdb2 low_s db2 50
+rd3 dec_s d3 50
+rdb3 low_s db3 50
+rd4 dec_s d4 50
+rdb4 low_s db4 50
+rd5 dec_s d5 50
+rdb5 low_s db5 50
+rd6 dec_s d6 50
+rdb6 low_s db6 50
+rd7 dec_s d7 50
+rdb7 low_s db7 50
+rd8 dec_s d8 50
+rdb8 low_s db8 50
+rd9 low_s d9 50
+rdb9 dec_s db9 50
+rd10 low_s d10 50
+rdb10 dec_s db10 50
+rd11 low_s d11 50
+rdb11 dec_s db11 50
+rd12 low_s d12 50
+rdb12 dec_s db12 50
+rd13 low_s d13 50
+rdb13 dec_s db13 50
+rd14 low_s d14 50
+rdb14 dec_s db14 50
+rd15 low_s d15 50
+rdb15 dec_s db15 50
+
+* bus from 50 ohm, gate lines at their p1 level when p1 is raised
+vbusp_src busp_s 0 dc {vcm} ac 0
+rbusp busp_s busp 50
+vbusn_src busn_s 0 dc {vcm} ac 0
+rbusn busn_s busn 50
+vgate_src gate_s 0 {p1on*(vcm+vdd)}
+rgatep gate_s gatep 50
+rgaten gate_s gaten 50
+
+* MDAC
+xswitch busp busn gatep gaten d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ db1 db2 db3 db4 db5 db6 db7 db8 db9 db10 db11 db12 db13 db14 db15
++ swap p2 pr vrefp vrefn bp1p bp2p bp3p bp4p bp5p bp6p bp7p bp8p bp9p bp10p bp11p bp12p bp13p bp14p bp15p bp16p
++ bp1n bp2n bp3n bp4n bp5n bp6n bp7n bp8n bp9n bp10n bp11n bp12n bp13n bp14n bp15n bp16n vdd 0 mdac_switches
+xcore bp1p bp2p bp3p bp4p bp5p bp6p bp7p bp8p bp9p bp10p bp11p bp12p bp13p bp14p bp15p bp16p
++ bp1n bp2n bp3n bp4n bp5n bp6n bp7n bp8n bp9n bp10n bp11n bp12n bp13n bp14n bp15n bp16n sump sumn outp outn outp outn p1 p1e vcmi vdd 0 mdac_core
+
+* DC levels of the floating summing nodes and of the shorted unit 16, silent
+rbias_sump sump vcmi 1g noisy=0
+rbias_sumn sumn vcmi 1g noisy=0
+rbias_u16p bp16p vcm 1g noisy=0
+rbias_u16n bp16n vcm 1g noisy=0
+
+* comparator sampling networks on the bus, 15 a side
+xmcs1p cs1p gatep busp 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xccs1p vcm cs1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xmcs2p cs2p gatep busp 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xccs2p vcm cs2p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xmcs3p cs3p gatep busp 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xccs3p vcm cs3p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xmcs4p cs4p gatep busp 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xccs4p vcm cs4p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xmcs5p cs5p gatep busp 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xccs5p vcm cs5p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xmcs6p cs6p gatep busp 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xccs6p vcm cs6p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xmcs7p cs7p gatep busp 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xccs7p vcm cs7p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xmcs8p cs8p gatep busp 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xccs8p vcm cs8p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xmcs9p cs9p gatep busp 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xccs9p vcm cs9p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xmcs10p cs10p gatep busp 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xccs10p vcm cs10p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xmcs11p cs11p gatep busp 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xccs11p vcm cs11p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xmcs12p cs12p gatep busp 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xccs12p vcm cs12p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xmcs13p cs13p gatep busp 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xccs13p vcm cs13p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xmcs14p cs14p gatep busp 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xccs14p vcm cs14p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xmcs15p cs15p gatep busp 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xccs15p vcm cs15p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xmcs1n cs1n gaten busn 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xccs1n vcm cs1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xmcs2n cs2n gaten busn 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xccs2n vcm cs2n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xmcs3n cs3n gaten busn 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xccs3n vcm cs3n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xmcs4n cs4n gaten busn 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xccs4n vcm cs4n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xmcs5n cs5n gaten busn 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xccs5n vcm cs5n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xmcs6n cs6n gaten busn 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xccs6n vcm cs6n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xmcs7n cs7n gaten busn 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xccs7n vcm cs7n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xmcs8n cs8n gaten busn 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xccs8n vcm cs8n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xmcs9n cs9n gaten busn 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xccs9n vcm cs9n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xmcs10n cs10n gaten busn 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xccs10n vcm cs10n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xmcs11n cs11n gaten busn 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xccs11n vcm cs11n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xmcs12n cs12n gaten busn 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xccs12n vcm cs12n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xmcs13n cs13n gaten busn 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xccs13n vcm cs13n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xmcs14n cs14n gaten busn 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xccs14n vcm cs14n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xmcs15n cs15n gaten busn 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xccs15n vcm cs15n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+
+* next stage, 400 fF a side, joined in p2 and emptied in p1
+xmlbn p2b p2 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmlbp p2b p2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmlcn p1b p1 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmlcp p1b p1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmljpn outp p2 loadp 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmljpp outp p2b loadp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xclp loadp 0 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+xmljnn outn p2 loadn 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmljnp outn p2b loadn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xcln loadn 0 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+xmlen loadp p1 loadn 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmlep loadp p1b loadn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* test currents into the summing nodes
+isum_p 0 sump dc 0 ac 0
+isum_n 0 sumn dc 0 ac 0 180
+
+* reference unit and thermometer, apart from the circuit
+vunit_src unit 0 dc 0 ac 1
+xunit unit 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+btemp temp_c 0 v=temper
+rtemp temp_c 0 1k
+
+.control
+set num_threads=1
+
+* read the temperature
+op
+let t_k = v(temp_c) + 273.15
+set t_k = $&t_k
+
+* closed-loop gain alpha from a reference step, region 8 weighs one unit
+alter @vrefp_src[acmag] = 0.5
+alter @vrefn_src[acmag] = 0.5
+alter @vrefn_src[acphase] = 180
+ac lin 1 1meg 1meg
+let gain = abs(v(outp) - v(outn))
+let c_unit = abs(i(vunit_src))/(2*pi*1e6)
+let alpha = 16*gain
+set alpha = $&alpha
+set c_unit = $&c_unit
+
+* amplify-phase noise at the output, 1 kHz to 10 GHz
+alter @vrefp_src[acmag] = 0
+alter @vrefn_src[acmag] = 0
+noise v(outp,outn) vrefp_src dec 20 1k 10g 1
+setplot noise2
+let amp_uvrms = onoise_total/$alpha*1e6
+let rload = sqrt(onoise_total_r.xcore.xamp.xrlp.rbody^2 + onoise_total_r.xcore.xamp.xrln.rbody^2)
+let rload_uvrms = rload/$alpha*1e6
+set rload_uvrms = $&rload_uvrms
+
+* stop if the poly loads are silent, because the estimate would then read low
+if rload_uvrms < 1
+  echo "the res_high_po loads make no noise"
+  quit 1
+end
+set amp_uvrms = $&amp_uvrms
+
+* summing-node capacitance just after p1e falls, decisions cleared
+alterparam p1on=1
+alterparam p2on=0
+alterparam decon=0
+reset
+alter @isum_p[acmag] = 1
+alter @isum_n[acmag] = 1
+ac lin 1 10meg 10meg
+let c_sum = -2/(2*pi*1e7*imag(v(sump) - v(sumn)))
+set c_sum = $&c_sum
+
+* bus capacitance a side in p1e
+alterparam p1eon=1
+reset
+alter @vbusp_src[acmag] = 1
+alter @vbusn_src[acmag] = 1
+alter @vbusn_src[acphase] = 180
+ac lin 1 10meg 10meg
+let c_bus = -1/(2*pi*1e7*imag(-1/i(vbusp_src)))
+set c_bus = $&c_bus
+
+* sampled charge referred to the input, both sides
+let kt = 1.380649e-23*$t_k
+let c_units = 16*$c_unit
+let ktc_sum = 2*kt*$c_sum/c_units^2
+let ktc_bus = 2*kt/$c_bus
+let ktc_uvrms = sqrt(ktc_sum + ktc_bus)*1e6
+let input_uvrms = sqrt(ktc_uvrms^2 + $amp_uvrms^2)
+let c_sum_ff = $c_sum*1e15
+let c_bus_ff = $c_bus*1e15
+let ktc_sum_uvrms = sqrt(ktc_sum)*1e6
+let ktc_bus_uvrms = sqrt(ktc_bus)*1e6
+echo "alpha = $alpha"
+echo "c_sum_ff = $&c_sum_ff"
+echo "c_bus_ff = $&c_bus_ff"
+echo "ktc_sum_uvrms = $&ktc_sum_uvrms"
+echo "ktc_bus_uvrms = $&ktc_bus_uvrms"
+echo "ktc_uvrms = $&ktc_uvrms"
+echo "rload_uvrms = $rload_uvrms"
+echo "amp_uvrms = $amp_uvrms"
+echo "input_uvrms = $&input_uvrms"
+
+.endc
+.end

@@ -1,0 +1,199 @@
+#!/usr/bin/env python3
+"""Stage bench."""
+
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from lynstage import calibration, figures, logic_io, records  # noqa: E402
+
+PERIOD_NS = 50.0
+RESET_PERIODS = 2
+FIRST_LEVEL = 68
+LEVELS = 64
+CONVERSIONS = FIRST_LEVEL + LEVELS
+STOP_PERIODS = RESET_PERIODS + CONVERSIONS
+LADDER_SHIFT_V = 0.0114
+VCMI_V = 1.1
+
+# Fixed unit errors: units 1 to 8 large and 9 to 16 small, each unequal, so
+# that a logic that assumed equal jumps would miss by about 2.5 LSB.
+UNIT_ERRORS = [0.010, 0.008, 0.012, 0.009, 0.011, 0.007, 0.010, 0.013,
+               -0.009, -0.011, -0.008, -0.012, -0.010, -0.007, -0.013, -0.010]
+
+# phases: name, rise and fall in ns within the period
+PHASES = [("p1", 1.0, 22.5), ("p1e", 1.0, 22.0), ("p2", 24.0, 49.0),
+          ("pc", 24.0, 49.0), ("pr", 49.3, 50.7), ("strobe", 48.5, 49.2)]
+
+
+def env(name):
+    value = os.environ.get(name)
+    if value is None:
+        sys.exit(f"stage: {name} is not set; run this bench through signoff")
+    return value
+
+
+def level_volts(k):
+    return -0.7875 + 0.025 * k
+
+
+def pulse(name, rise, fall, vdd):
+    width = fall - rise - 0.1
+    return (f"v{name} {name}_src 0 pulse(0 {vdd} {rise - 0.05:.3f}n 100p 100p "
+            f"{width:.3f}n {PERIOD_NS}n)\nr{name} {name}_src {name} 50")
+
+
+def input_pwl(vcm, sign):
+    points = [(0.0, vcm)]
+    for k in range(LEVELS):
+        t = (RESET_PERIODS + FIRST_LEVEL + k) * PERIOD_NS + 0.1
+        value = vcm + sign * level_volts(k) / 2
+        points.append((t - 0.1, points[-1][1]))
+        points.append((t, value))
+    return " ".join(f"{t:.3f}n {v:.6f}" for t, v in points)
+
+
+def deck(run, shift, corner):
+    vdd = float(corner["vdd"])
+    vcm = float(corner["vcm"])
+    ladp = float(corner["vrefp"]) - shift
+    ladn = float(corner["vrefn"]) + shift
+    sel = " ".join(f"sel{i}" for i in range(1, 16))
+    force = " ".join(f"force{i}" for i in range(1, 16))
+    d = " ".join(f"d{i}" for i in range(1, 16))
+    errors = " ".join(f"e{k + 1}={e}" for k, e in enumerate(UNIT_ERRORS))
+    phases = "\n".join(pulse(name, rise, fall, vdd) for name, rise, fall in PHASES)
+    reset_end = RESET_PERIODS * PERIOD_NS + 10
+    logic = Path(corner["dir"]) / "logic_io.sp"
+    logic.write_text(logic_io.netlist(ROOT))
+    vcd = Path(corner["dir"]) / f"{run}.vcd"
+    return f"""* lynstage stage, {run} run
+.include {corner['header']}
+.include {corner['netlist']}
+.include {ROOT}/cells/mdac.sp
+.include {ROOT}/cells/subadc.sp
+.include {ROOT}/cells/stage.sp
+.include {ROOT}/benches/next_stage.sp
+.include {logic}
+.param vcmi={VCMI_V}
+.options reltol=1e-4 klu
+
+* supplies and references
+vvdd vdd 0 {vdd}
+vvrefp vrefp 0 {corner['vrefp']}
+vvrefn vrefn 0 {corner['vrefn']}
+vvcm vcm 0 {vcm}
+vvcmi vcmi 0 {VCMI_V}
+vladp ladp_src 0 {ladp:.6f}
+rladp ladp_src ladp 50
+vladn ladn_src 0 {ladn:.6f}
+rladn ladn_src ladn 50
+
+* phases through 50 ohm
+{phases}
+vrst rst_src 0 pwl(0 0 {reset_end}n 0 {reset_end + 0.1}n {vdd})
+rrst rst_src rst_n 50
+
+* 64 static levels after calibration
+vinp inp_src 0 pwl({input_pwl(vcm, 1)})
+rinp inp_src inp 50
+vinn inn_src 0 pwl({input_pwl(vcm, -1)})
+rinn inn_src inn 50
+
+* stage with fixed unequal unit errors
+xstage inp inn ladp ladn vrefp vrefn vcm vcmi p1 p1e p2 pc pr cal swap
++ {sel}
++ force_en {force}
++ outp outn {d} vdd 0 stage
++ {errors}
+
+* next stage, digitizer and logic
+xload outp outn p1 p2 vdd 0 next_stage
+xlogic outp outn {d} rst_n strobe {sel} swap
++ {force} force_en cal logic_io
+
+.control
+set num_threads=1
+set xtrtol=7
+save outp outn
+tran 0.5n {STOP_PERIODS * PERIOD_NS}n
+{logic_io.eprvcd_command(str(vcd))}
+quit
+.endc
+.end
+"""
+
+
+def simulate(run, shift, corner):
+    path = Path(corner["dir"]) / f"{run}.sp"
+    log = Path(corner["dir"]) / f"{run}.log"
+    path.write_text(deck(run, shift, corner))
+    print(f"stage: {run} run at {corner['name']} started", flush=True)
+    start = time.time()
+    with open(log, "w") as out:
+        result = subprocess.run(["ngspice", "-b", str(path)], stdout=out,
+                                stderr=subprocess.STDOUT, cwd=corner["dir"])
+    minutes = (time.time() - start) / 60
+    print(f"stage: {run} run took {minutes:.1f} min", flush=True)
+    if result.returncode != 0:
+        sys.exit(f"stage: ngspice exited {result.returncode} in the {run} run, see {log}")
+    rows = records.read_records(Path(corner["dir"]) / f"{run}.vcd", expected=CONVERSIONS,
+                                instance="xlogic", log=log)
+
+    # check pairing and the engine's arithmetic
+    lag = figures.pairing_lag(rows.code, rows.d)
+    if lag != 0:
+        sys.exit(f"stage: codes and decisions are paired {lag} conversions apart in the {run} run")
+    misses = calibration.engine_mismatches(rows.code, rows.d, rows.corrected, rows.valid)
+    if misses:
+        sys.exit(f"stage: the engine differs from the reference arithmetic in the {run} run: "
+                 f"{misses[:4]}")
+    if not all(rows.valid[FIRST_LEVEL:CONVERSIONS]) or not all(rows.cal_done[FIRST_LEVEL:CONVERSIONS]):
+        sys.exit(f"stage: the {run} run's levels are not all valid and calibrated")
+    return rows
+
+
+def main():
+    corner = {
+        "name": env("SIGNOFF_CORNER"),
+        "vdd": env("SIGNOFF_VDD"),
+        "vrefp": env("SIGNOFF_VREFP"),
+        "vrefn": env("SIGNOFF_VREFN"),
+        "vcm": env("SIGNOFF_VCM"),
+        "header": env("SIGNOFF_HEADER"),
+        "netlist": env("SIGNOFF_NETLIST"),
+        "dir": env("SIGNOFF_DIR"),
+    }
+
+    # run the two calibrations one after the other
+    nominal = simulate("nominal", 0.0, corner)
+    shifted = simulate("shifted", LADDER_SHIFT_V, corner)
+
+    vrefp = float(corner["vrefp"])
+    vrefn = float(corner["vrefn"])
+    first = nominal.corrected[FIRST_LEVEL:CONVERSIONS]
+    second = shifted.corrected[FIRST_LEVEL:CONVERSIONS]
+    alpha = calibration.calibrate(nominal.code[:64]).alpha
+    error = figures.error_lsb(first, vrefp, vrefn)
+    offset = figures.offset_lsb(first, vrefp, vrefn)
+    shift = figures.shift_lsb(first, second, vrefp, vrefn)
+    changed = figures.region_changes(nominal.d[FIRST_LEVEL:CONVERSIONS],
+                                     shifted.d[FIRST_LEVEL:CONVERSIONS])
+
+    print(f"alpha = {alpha:.5f}")
+    print(f"offset_lsb = {offset:.4f}")
+    print(f"regions_changed = {changed}")
+    print(f"error_lsb = {error:.4f}")
+    print(f"shift_lsb = {shift:.4f}")
+    if changed < 6:
+        sys.exit(f"stage: only {changed} levels changed region in the shifted run, "
+                 "so shift_lsb tests nothing")
+
+
+if __name__ == "__main__":
+    main()

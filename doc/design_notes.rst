@@ -1,0 +1,66 @@
+Design notes
+============
+
+Each design failure met while bringing up lynstage is kept here with its cause and its fix. The
+figures come from schematic runs with ``signoff sim`` unless a note says otherwise.
+
+Residue amplifier
+-----------------
+
+Amplify-phase noise too high
+   The first cut gave 183 uVrms input-referred for the amplify phase alone at tt, because the
+   pair's thermal noise was integrated over about 130 MHz with only 0.75 pF of load. A 0.7 pF
+   capacitor across the outputs (two 350 fF MIM units turned opposite ways) brings it to 89 uV at
+   tt and 95 uV at ss_hot. The settling error at ss_hot rises to 0.22 mV, well inside 1.5 mV.
+
+Summing-node capacitance 1.76 pF in p1
+   A 0.9 kohm output short let the opamp's outputs follow its inputs with a gain near 1, which
+   Miller-multiplied C_F onto the summing nodes and raised the kT/C term. A 24/0.35 lvt pfet in
+   parallel with a 6/0.15 lvt nfet (about 300 ohm) brings the capacitance to 1.49 pF and the
+   summing-node term from 151 to 139 uV.
+
+pr and unit-16 shorts too slow at ss_cold
+   A 2/0.35 pfet gave 9.4 kohm, only five time constants in the 1.4 ns pr window. A 4/0.35 lvt
+   pfet with a 2/0.15 lvt nfet gives 4.2 kohm.
+
+Decisions held through p1 shorted the bus
+   A bench that held a decision high through p1 joined busp to busn through the reference lines.
+   Decisions must be low outside p2, as the comparator makes them, and the benches drive them so.
+
+One shared bootstrap capacitor overstressed a pfet
+   Holding the front switch off in cal mode with the gate-line capacitor put 2.6 V across a pfet.
+   bootsw has a 1 pF capacitor for the gate line and a separate 250 fF capacitor that drives the
+   front switch only while p1 is high and cal is low.
+
+Bootstrap cascode overshoot (open)
+   At the fall of p1 the gate-line cascode sees 2.06 to 2.19 V drain to source for under 0.2 ns.
+   The static level stays at or below 1.7 V. This is open for the drawn design.
+
+No place to break the loop
+   The opamp sits inside mdac_core, so the core brings the opamp outputs (ampp, ampn) out apart
+   from the outputs that carry C_F. The mdac level joins them, and the loop bench puts its
+   zero-valued probe there.
+
+Simulation
+----------
+
+Digitizer bits stalled Newton
+   The residue digitizer first made its bits with floor() in B sources. As the residue swept
+   through 97.66 uV codes, the bits jumped between Newton iterations, and the stage needed 2.6
+   times the iterations (18,058 against 6,943 for four periods). Each bit is now read by a
+   threshold bridge from a smooth 1 uV sine, because bit k of floor(x) is 1 exactly where
+   sin(pi x / 2^k) is negative. The codes are unchanged.
+
+XSPICE tightens the transient
+   ngspice sets trtol to 1 when an XSPICE device is present, which roughly doubles the stage's
+   time steps. The stage decks set ``xtrtol=7``, the analog default, because the logic's events are
+   timed by the bridges and not by the truncation error.
+
+Time step capped by the print step
+   ``tran 50p`` capped every step at 50 ps, and the power bench took 16 minutes for 18 periods.
+   The transient decks use a 0.5 ns print step and the KLU solver, which gives about 11 s a
+   period for the whole stage at tt on one thread.
+
+meas lines read as figures
+   Every ``meas`` prints ``name = value``, which signoff reads as a figure. The benches echo only
+   the figures they mean, after ``linearize`` and vector indexing.
