@@ -111,4 +111,5 @@ Second round
      - serious
      - The logic captures at the strobe's rising edge (48.5 ns) and changes every control at its
        falling edge (49.2 ns), after p2 and pc fall.
-     - The logic's cosimulation test, which checks that no control moves while p2 is high.
+     - ``tests/test_logic_cosim.py`` checks that every control moves between the fall of p2 and
+       the rise of p1.

@@ -9,7 +9,8 @@ import pytest
 import logic_case
 from lynstage import calibration, figures
 from lynstage.logic_io import netlist
-from lynstage.records import read_records
+from lynstage.logic_io import CONTROL_NODES
+from lynstage.records import parse_vcd, read_records
 
 ROOT = logic_case.ROOT
 LIBRARY = ROOT / "build" / "logic" / "stage_logic.so"
@@ -47,11 +48,12 @@ def run(tmp_path_factory):
     print(f"read {len(records)} conversions")
     measures = dict((name, float(value)) for name, value in
                     re.findall(r"^(\w+)\s+=\s+(\S+)", result.stdout, flags=re.M))
-    return records, measures
+    signals, _ = parse_vcd(folder / "logic_cosim.vcd")
+    return records, measures, signals
 
 
 def test_digitizer_and_bridges(run):
-    records, _ = run
+    records, _, _ = run
     codes, decisions = logic_case.stimulus()
     assert len(records) == len(codes)
     assert list(records.code) == codes
@@ -61,7 +63,7 @@ def test_digitizer_and_bridges(run):
 
 
 def test_controls(run):
-    records, measures = run
+    records, measures, _ = run
     for n in range(len(records)):
         assert records.controls[n] == expected_controls(n), f"controls of conversion {n}"
         assert records.cal[n] == (n < calibration.CONVERSIONS), f"cal of conversion {n}"
@@ -74,7 +76,7 @@ def test_controls(run):
 
 
 def test_calibration_result(run):
-    records, _ = run
+    records, _, _ = run
     assert figures.pairing_lag(records.code, records.d) == 0
     cal = calibration.calibrate(records.code[:calibration.CONVERSIONS])
     assert list(cal.jumps2) == logic_case.JUMPS2
@@ -82,7 +84,7 @@ def test_calibration_result(run):
 
 
 def test_corrected_matches_reference(run):
-    records, _ = run
+    records, _, _ = run
     cal = calibration.calibrate(records.code[:calibration.CONVERSIONS])
     first = calibration.FIRST_VALID
     assert not any(records.valid[:first])
@@ -105,3 +107,18 @@ def test_corrected_matches_reference(run):
     exact = [calibration.correct_exact(c, d, cal) for c, d in
              zip(records.code[first:], records.d[first:])]
     assert max(abs(a - b) for a, b in zip(records.corrected[first:], exact)) <= 0.5 + 1e-6
+
+
+def test_controls_move_outside_amplify(run):
+    _, _, signals = run
+    moves = []
+    for name in CONTROL_NODES + ["ctl_cal"]:
+        times, _ = signals[f"xlogic.{name}"]
+        moves += [(name, t) for t in times[1:]]
+    assert moves, "no control moved"
+
+    # check each move lies after p2 falls (49.0 ns) and before p1 rises (51.0 ns)
+    late = [(name, t * 1e9) for name, t in moves
+            if 1.0e-9 <= t % logic_case.PERIOD < 49.0e-9]
+    assert late == [], f"controls moved inside an amplify or sampling phase: {late[:4]}"
+    print(f"{len(moves)} control moves, all between the fall of p2 and the rise of p1")
