@@ -1,0 +1,99 @@
+* lynstage comparator offset
+
+* bootstrapped gate line, a stand-in for the front switch's own
+.subckt gate_boost bus gate p1 vdd vss
+
+* invert p1
+xip p1b p1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xin p1b p1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* charge the boost capacitor to vdd while p1 is low
+xcb ctop cbot sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xpre ctop gate vdd ctop sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbot cbot p1b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* lift the gate to bus + vdd during p1
+xtop gate ctrl ctop ctop sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff ctrl gate ctop ctop sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xon ctrl p1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfol cbot gate bus vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* discharge the gate after p1
+xcas gate vdd gm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdis gm p1b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cwire_gate gate vss 10f
+.ends gate_boost
+
+* decision load, one logic input
+.subckt logic_load in vdd vss
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+cwire_in in vss 20f
+.ends logic_load
+
+.param vin=0
+
+* supplies, references and ladder feeds
+vvdd vdd 0 {vdd}
+vvcm vcm 0 {vcm}
+vladp ladp_src 0 {vrefp}
+rladp ladp_src ladp 50
+vladn ladn_src 0 {vrefn}
+rladn ladn_src ladn 50
+
+* phases through 50 ohm
+vp1 p1_src 0 pulse(0 {vdd} 0.95n 100p 100p 21.4n 50n)
+rp1 p1_src p1 50
+vp1e p1e_src 0 pulse(0 {vdd} 0.95n 100p 100p 20.9n 50n)
+rp1e p1e_src p1e 50
+vpc pc_src 0 pulse(0 {vdd} 23.95n 100p 100p 24.9n 50n)
+rpc pc_src pc 50
+vpr pr_src 0 pulse(0 {vdd} 49.25n 100p 100p 1.3n 50n)
+rpr pr_src pr 50
+
+* differential input around vcm
+vinp busp_src 0 {vcm+vin/2}
+rinp busp_src busp 50
+vinn busn_src 0 {vcm-vin/2}
+rinn busn_src busn 50
+cwire_busp busp 0 20f
+cwire_busn busn 0 20f
+
+* gate lines
+xgatep busp gatep p1 vdd 0 gate_boost
+xgaten busn gaten p1 vdd 0 gate_boost
+
+* ladder, mux off
+xladder ladp ladn tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 calp caln vdd 0 ladder
+
+* comparator 8, trip at zero
+xcmp busp busn gatep gaten tap8 tap8 vcm p1 p1e pc pr 0 0 d db vdd 0 comparator
+xloadd d vdd 0 logic_load
+xloaddb db vdd 0 logic_load
+
+* bisect the trip point, reading the decision of the second period at 90 ns
+* The first period gives each decision a realistic history of reset and pr.
+.control
+save d db
+let lo = -0.064
+let hi = 0.064
+let step = 0
+while step < 10
+  let mid = (lo + hi) / 2
+  alterparam vin = $&mid
+  reset
+  tran 0.1n 90n
+  let last = length(time) - 1
+  if v(d)[last] > v(db)[last]
+    let hi = mid
+  else
+    let lo = mid
+  end
+  destroy all
+  let step = step + 1
+end
+let offset = 500 * (lo + hi)
+echo "offset_mv = $&offset"
+.endc
+.end

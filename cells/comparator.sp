@@ -1,0 +1,71 @@
+* lynstage comparator
+.subckt comparator busp busn gatep gaten refp refn vcm p1 p1e pc pr force_en force_val d db vdd vss
+
+* sample the bus on the boosted gate line
+xsbp busp gatep botp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as the mdac unit switch, equal tau
+xsbn busn gaten botn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as the mdac unit switch, equal tau
+xcp topp botp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85  $ 50 fF, as an mdac unit
+xcn topn botn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85  $ 50 fF, as an mdac unit
+
+* reset the top plates to vcm until p1e falls
+* Native devices are used because an lvt nmos keeps only about 0.03 V of overdrive at
+* 0.9 V and ss_cold. Off, every gate sits at least 0.5 V below its source.
+xrtp topp p1e vcm vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum, sets the 0.5 ns sampling lag
+xrtn topn p1e vcm vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum, sets the 0.5 ns sampling lag
+
+* move the bottom plates to the taps while p1 is low
+* pr is not used. The bottom plates stay on their own taps from the end of p1 to the
+* next p1, so the charge that they bring to the bus never depends on a decision.
+xen1 refen p1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum logic
+xen2 refen p1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ 2x nmos
+xtp botp refen refp vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2 to 4 kohm, settles in 0.3 ns
+xtn botn refen refn vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2 to 4 kohm, settles in 0.3 ns
+
+* preamplify, so that the latch kick stays off the taps
+* Without this stage the kick of all fifteen latches through the ladder moved the trip
+* points of the outer comparators by 16 to 40 mV.
+xpat pt vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ 10 to 25 uA over corners
+xpap gn topp pt vss sky130_fd_pr__nfet_01v8 w=6.7 l=0.3 ad=1.94 as=1.94 pd=14 ps=14  $ 2 um2 for offset
+xpan gp topn pt vss sky130_fd_pr__nfet_01v8 w=6.7 l=0.3 ad=1.94 as=1.94 pd=14 ps=14  $ 2 um2 for offset
+xrlp vdd gp vss sky130_fd_pr__res_high_po w=0.35 l=26  $ 25 kohm, gain 3 to 5
+xrln vdd gn vss sky130_fd_pr__res_high_po w=0.35 l=26  $ 25 kohm, gain 3 to 5
+
+* latch on pc
+xtail tail pc vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ decision in 0.3 to 0.5 ns
+xinp xp gp tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ offset divided by preamp gain
+xinn xn gn tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ offset divided by preamp gain
+xcnp op on xp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 0.3 um2, light output load
+xcnn on op xn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 0.3 um2, light output load
+xcpp op on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ light output load
+xcpn on op vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ light output load
+xrop op pc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ clears d within 0.5 ns of pc
+xron on pc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ clears d within 0.5 ns of pc
+xrxp xp pc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum, clears memory
+xrxn xn pc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum, clears memory
+
+* force the decision through the tail, so it follows pc
+xfvn fvb force_val vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum logic
+xfvp fvb force_val vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ 2x nmos
+xf1 on force_en f1m vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ beats a full-scale input
+xf2 f1m force_val tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ beats a full-scale input
+xf3 op force_en f0m vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ beats a full-scale input
+xf4 f0m fvb tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ beats a full-scale input
+
+* hold the decision, both outputs low until the latch resolves
+xd1 d on vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ low nor threshold
+xd2 d db vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ low nor threshold
+xd3 dm on vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ series pull-up, drives 20 fF
+xd4 d db dm vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ series pull-up, drives 20 fF
+xb1 db op vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ low nor threshold
+xb2 db d vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ low nor threshold
+xb3 bm op vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ series pull-up, drives 20 fF
+xb4 db d bm vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ series pull-up, drives 20 fF
+
+* wire loads
+cwire_botp botp vss 2f  $ wire load
+cwire_botn botn vss 2f  $ wire load
+cwire_topp topp vss 2f  $ wire load
+cwire_topn topn vss 2f  $ wire load
+cwire_gp gp vss 2f  $ wire load
+cwire_gn gn vss 2f  $ wire load
+.ends comparator
