@@ -32,7 +32,9 @@ bcode11 q11 0 v = {-1e-6 * sin(3.141592653589793 * residue_level(v(outp) - v(out
 
 * Input bridges
 .model logic_io_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p
-.model logic_io_bit adc_bridge in_low=0 in_high=0 rise_delay=10p fall_delay=10p
+* A code that changes at the strobe's own time step reaches the logic 9 ps before the
+* edge, so the logic and the records take the same code.
+.model logic_io_bit adc_bridge in_low=0 in_high=0 rise_delay=1p fall_delay=1p
 acode [q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0]
 + [code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0] logic_io_bit
 adec [ d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 ]

@@ -146,6 +146,9 @@ def simulate(run, shift, corner):
                                 instance="xlogic", log=log)
 
     # check pairing and the engine's arithmetic
+    if rows.collisions:
+        sys.exit(f"stage: codes changed at the strobe itself in conversions {rows.collisions[:4]} "
+                 f"of the {run} run, so the capture is ambiguous")
     lag = figures.pairing_lag(rows.code, rows.d)
     if lag != 0:
         sys.exit(f"stage: codes and decisions are paired {lag} conversions apart in the {run} run")

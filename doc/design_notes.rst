@@ -41,6 +41,49 @@ No place to break the loop
    from the outputs that carry C_F. The mdac level joins them, and the loop bench puts its
    zero-valued probe there.
 
+Sub-ADC and ladder
+------------------
+
+lvt switches miss the mid-rail rule
+   At ss_cold an lvt nfet has a threshold of 0.77 V with its source at 0.9 V (0.03 V of
+   overdrive), and between 0.81 and 0.86 V neither lvt device of a transmission gate reaches
+   0.15 V. An lvt gate of 10/10 um was 0.9 to 1.3 kohm at the middle taps. Every mid-rail switch
+   of the ladder mux and the comparators is a native 3.3 V nfet (nfet_03v3_nvt), whose threshold
+   stays near 0 V with body effect, so each transmission gate becomes one device and the ladder
+   needs no select inverters. Leakage is at most 11 nA (ss_hot).
+
+Latch kickback through the shared taps
+   With a bare StrongARM the kick of 15 latches moved the outer trip points by 16 to 41 mV,
+   against a 5 mV budget. A wider tap switch, a balanced transmission gate with neutralisation,
+   floating bottom plates and series gate switches all failed (15 to 43 mV, or a stalled latch).
+   An always-on preamplifier with two 25 kohm res_high_po loads (gain 3 to 5) isolates the taps,
+   at about 0.7 mW for the sub-ADC. It was first switched off in p1, but then turned on too slowly
+   at ss_hot.
+
+Taps not settled when the latch fired
+   The bottom plates leave the bus at 22.5 ns, and at ss_hot comparator 4 was 6.2 mV off when pc
+   rose at 24.0 ns. The sub-ADC buffers pc through four inverters, so the latches fire about
+   0.33 ns later.
+
+Smaller comparator fixes
+   The latch took 0.84 ns at 100 mV and was resized. Force devices on the internal nodes lost to a
+   full-scale input at the ss corners and moved to the latch outputs. ``d`` took about 1 ns to
+   clear after pc fell, so the reset pfets were widened (about 0.33 ns at tt). Buffering p1e moved
+   the sampling instant by 190 ps, so the comparators take p1e unbuffered.
+
+Comparators need no pr short
+   The comparators' bottom plates go back to their own taps after every sample and stay there
+   until the next p1, so the charge they bring to the bus never depends on a decision. The
+   comparator therefore leaves its pr port unused, unlike the MDAC, whose unit j + 1 would carry
+   the last decision.
+
+Sampling lag not matched (open)
+   A comparator's top plate tracks through its 7 kohm reset switch, so it samples about 0.52 ns
+   (tt) to 0.63 ns (ss_cold) before p1e falls. The MDAC's summing node tracks through about
+   1 kohm on 1.5 pF and lags differently. The static levels of the stage bench do not see this, but
+   a full-scale 9.7 MHz input would turn a skew of 0.5 ns into about 25 mV of decision error. The
+   skew bench and the matching are open and listed in signoff/pending.
+
 Simulation
 ----------
 
@@ -50,6 +93,14 @@ Digitizer bits stalled Newton
    times the iterations (18,058 against 6,943 for four periods). Each bit is now read by a
    threshold bridge from a smooth 1 uV sine, because bit k of floor(x) is 1 exactly where
    sin(pi x / 2^k) is negative. The codes are unchanged.
+
+Code and strobe tied at slow corners
+   At ss_hot and ff_cold a code bit sometimes changed at the very time step of the strobe's rise,
+   because the residue still crept by about one code and the strobe forces a time step. Both
+   bridges had a 10 ps delay, so the logic and the records could take different codes, and the
+   stage bench saw the engine differ from the reference arithmetic by one digitizer LSB. The code
+   bridges now have a 1 ps delay and the strobe bridge 10 ps, so a code that changes at the strobe
+   reaches the logic first. The stage bench fails if a code still changes at a strobe.
 
 XSPICE tightens the transient
    ngspice sets trtol to 1 when an XSPICE device is present, which roughly doubles the stage's

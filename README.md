@@ -17,7 +17,40 @@ feedback capacitance, a single-stage opamp with a gain near 20 dB is enough. The
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic, after calibration where calibration applies, and were
+made by `signoff sim signoff/lynstage.toml BENCH --corner CORNER` (the same benches that `signoff
+run` judges). A figure is the worst over the corners listed.
+
+| row | figure | limit | result | corners | source |
+|---|---|---|---|---|---|
+| convert_typical | stage.error_lsb | at most 1.0 LSB | STAGE_TT | tt | schematic |
+| input_error | stage.error_lsb | at most 1.0 LSB | STAGE_ALL | tt, ss_hot, ss_cold, ff_cold | schematic (the row asks for the extracted core, not drawn yet) |
+| ladder_shift | stage.shift_lsb | at most 0.3 LSB | SHIFT_ALL | tt, ss_hot, ss_cold, ff_cold | schematic |
+| hd3 | hd3.hd3_dbc | at most -56 dBc | -77.3 dBc | tt, ss_hot, ss_cold, ff_cold | schematic, before calibration |
+| settling | settle.error_mv | at most 1.5 mV | 0.223 mV | tt, ss_hot, ss_cold, ff_cold | schematic (the row asks for the extracted core, not drawn yet) |
+| loop_stability | loop.phase_margin_deg | at least 60 deg | 113.0 deg | tt, ss_hot, ss_cold, ff_cold | schematic |
+| noise | noise.input_uvrms | at most 250 uVrms | 182.4 uVrms | tt, ss_hot | schematic, estimate from .noise plus kT/C |
+| comparator_offset | offset.offset_mv, 3 sigma of 30 seeded samples | within 30 mV | -21.8 to +19.8 mV | tt | schematic, before trim |
+| power | power.total_mw | at most 5 mW | 1.41 mW | tt | schematic |
+| calmux_ron (project) | ladder_ron.ron_calmux_ohm | at most 1000 ohm | 336 ohm | tt, ss_hot, ss_cold, ff_cold | schematic |
+| prshort_ron (project) | settle.ron_prshort_ohm | at most 10 kohm | 4.19 kohm | tt, ss_hot, ss_cold, ff_cold | schematic |
+| model_agreement, sndr, sfdr | stage.model_lsb, sndr_db, sfdr_db | | not built | | model |
+| logic_bench, logic_reset, flow rows | | | not built | | |
+
+Per corner:
+
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| stage.error_lsb | PC_ERR |
+| stage.shift_lsb | PC_SHIFT |
+| stage alpha | PC_ALPHA |
+| levels that changed region | PC_REGIONS |
+| hd3.hd3_dbc | -80.6 | -77.3 | -78.2 | -82.1 |
+| settle.error_mv | 0.010 | 0.223 | 0.077 | 0.0001 |
+| loop.phase_margin_deg | 114.2 | 116.3 | 113.8 | 113.0 |
+| noise.input_uvrms (kT/C, amplify) | 178.2 (154.3, 89.2) | 182.4 (155.9, 94.7) | | |
+
+Rows that are not met or not built yet are listed in `signoff/pending`, which CI prints.
 
 ## Commands
 
