@@ -84,6 +84,13 @@ Sampling lag not matched (open)
    a full-scale 9.7 MHz input would turn a skew of 0.5 ns into about 25 mV of decision error. The
    skew bench and the matching are open and listed in signoff/pending.
 
+Ladder shift at ss_hot (open)
+   In the first CI run the shifted stage run at ss_hot moved the reconstructed levels by up to
+   0.3125 LSB (5 digitizer codes) against 0.3 LSB, while tt moved by at most 0.06 LSB. The
+   largest moves are at the levels that change region, whose residue then sits near 90 mV, and
+   they grow from -687.5 mV to -387.5 mV at the input. The jumps of the two calibrations agree
+   within one code. The cause is not analysed yet, and the row stays in signoff/pending.
+
 Simulation
 ----------
 
