@@ -47,8 +47,8 @@ First round
      - serious
      - Phase pr shorts the two bottom plates of every MDAC unit and comparator capacitor before
        each sample, and each step runs in the order A B B A.
-     - The stage bench (corners pending); ``tests/test_calibration.py`` checks the A B B A
-       averaging.
+     - The stage bench at every corner; ``tests/test_calibration.py`` checks the A B B A
+       averaging. The run with pr held low is not built yet.
    * - R5
      - At ss_cold a standard transmission gate is off from about 0.89 V to 1.02 V, so mid-rail
        switches (summing-node reset, output short, bottom-plate shorts, calibration mux, tap

@@ -17,16 +17,16 @@ feedback capacitance, a single-stage opamp with a gain near 20 dB is enough. The
 
 ## Results
 
-All figures are from the schematic, after calibration where calibration applies, and were
-made by `signoff sim signoff/lynstage.toml BENCH --corner CORNER` (the same benches that `signoff
-run` judges). A figure is the worst over the corners listed.
+All figures are from the schematic and were made by `signoff run signoff/lynstage.toml`, as
+`.ci/run` calls it, at the corners listed. Stage figures are after calibration, and the others
+are taken with no calibration. A figure is the worst over the corners listed.
 
 | row | figure | limit | result | corners | source |
 |---|---|---|---|---|---|
-| convert_typical | stage.error_lsb | at most 1.0 LSB | STAGE_TT | tt | schematic |
-| input_error | stage.error_lsb | at most 1.0 LSB | STAGE_ALL | tt, ss_hot, ss_cold, ff_cold | schematic (the row asks for the extracted core, not drawn yet) |
-| ladder_shift | stage.shift_lsb | at most 0.3 LSB | SHIFT_ALL | tt, ss_hot, ss_cold, ff_cold | schematic |
-| hd3 | hd3.hd3_dbc | at most -56 dBc | -77.3 dBc | tt, ss_hot, ss_cold, ff_cold | schematic, before calibration |
+| convert_typical | stage.error_lsb | at most 1.0 LSB | 0.064 LSB | tt | schematic |
+| input_error | stage.error_lsb | at most 1.0 LSB | 0.253 LSB | tt, ss_hot, ss_cold, ff_cold | schematic (the row asks for the extracted core, not drawn yet) |
+| ladder_shift | stage.shift_lsb | at most 0.3 LSB | 0.3125 LSB, missed at ss_hot (open) | tt, ss_hot, ss_cold, ff_cold | schematic |
+| hd3 | hd3.hd3_dbc | at most -56 dBc | -77.3 dBc | tt, ss_hot, ss_cold, ff_cold | schematic |
 | settling | settle.error_mv | at most 1.5 mV | 0.223 mV | tt, ss_hot, ss_cold, ff_cold | schematic (the row asks for the extracted core, not drawn yet) |
 | loop_stability | loop.phase_margin_deg | at least 60 deg | 113.0 deg | tt, ss_hot, ss_cold, ff_cold | schematic |
 | noise | noise.input_uvrms | at most 250 uVrms | 182.4 uVrms | tt, ss_hot | schematic, estimate from .noise plus kT/C |
@@ -41,16 +41,22 @@ Per corner:
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| stage.error_lsb | PC_ERR |
-| stage.shift_lsb | PC_SHIFT |
-| stage alpha | PC_ALPHA |
-| levels that changed region | PC_REGIONS |
+| stage.error_lsb | 0.064 | 0.253 | 0.170 | 0.063 |
+| stage.shift_lsb | 0.063 | 0.313 | 0.125 | 0.063 |
+| stage alpha | 1.458 | 1.417 | 1.472 | 1.478 |
+| levels that changed region | 10 | 10 | 10 | 10 |
 | hd3.hd3_dbc | -80.6 | -77.3 | -78.2 | -82.1 |
 | settle.error_mv | 0.010 | 0.223 | 0.077 | 0.0001 |
 | loop.phase_margin_deg | 114.2 | 116.3 | 113.8 | 113.0 |
 | noise.input_uvrms (kT/C, amplify) | 178.2 (154.3, 89.2) | 182.4 (155.9, 94.7) | | |
 
-Rows that are not met or not built yet are listed in `signoff/pending`, which CI prints.
+The stage runs use fixed unit-capacitor errors between -1.3% and +1.3% (units 1 to 8 large, 9 to
+16 small), so calibration has real mismatch to remove. Each of the stage's two transients took
+28 to 32 minutes on one core in CI, and the whole of `.ci/run` took 64 minutes on 8 cores. Rows
+that are not met or not built yet are listed in `signoff/pending`, which CI prints, and `signoff
+run` ends with SIGNOFF OPEN while any stands. The planted fault in
+`tests/faults/opamp_tail_unscaled.patch` (the opamp tail drawn as a 1:1 mirror) is caught by the
+settle bench in the same run.
 
 ## Commands
 
@@ -60,7 +66,7 @@ make test       # builds the logic and runs the tests
 ```
 
 `make stage` runs `signoff sim signoff/lynstage.toml stage --corner tt`, two transients of the
-whole stage one after the other, which takes about STAGE_MINUTES minutes on one core. `make
+whole stage one after the other, which takes about an hour on one core. `make
 signoff` runs every check of the specification at every corner (`signoff run
 signoff/lynstage.toml`), and `.ci/run` does the whole of CI.
 
