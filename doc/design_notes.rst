@@ -91,6 +91,28 @@ Ladder shift at ss_hot (open)
    they grow from -687.5 mV to -387.5 mV at the input. The jumps of the two calibrations agree
    within one code. The cause is not analysed yet, and the row stays in signoff/pending.
 
+Logic
+-----
+
+A 51-bit output vector read wrong
+   ngspice's Verilator shim reads output bit i with a 32-bit shift, so with one 51-bit output
+   the bits 32 to 50 came back wrong in a cosimulation test. The output is split into two ports
+   of under 32 bits each. Verilator keeps them in declaration order, so the d_cosim node list is
+   still the planned order, and the Makefile checks that order after every build.
+
+Reciprocal solved after calibration
+   The only clock is the strobe, high for 0.7 ns, so the engine does one Newton-Raphson step per
+   conversion. Conversions 64 to 67 run with valid low while 1/alpha is solved, and corrected
+   levels start at conversion 68. The stage bench places level V_k on conversion 68 + k.
+
+vlnggen took Verilator flags as its own
+   ``ngspice vlnggen`` needs ``--`` before the Verilator flags, and it names its output after the
+   first .v file, so the Makefile renames the library.
+
+Command decks ran on two threads
+   The stage deck first ran without ``set num_threads=1`` and took two cores. The stage bench's
+   deck now sets it, because signoff reserves one core for a command bench.
+
 Simulation
 ----------
 
