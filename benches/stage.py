@@ -66,7 +66,6 @@ def deck(run, shift, corner):
     sel = " ".join(f"sel{i}" for i in range(1, 16))
     force = " ".join(f"force{i}" for i in range(1, 16))
     d = " ".join(f"d{i}" for i in range(1, 16))
-    errors = " ".join(f"e{k + 1}={e}" for k, e in enumerate(UNIT_ERRORS))
     phases = "\n".join(pulse(name, rise, fall, vdd) for name, rise, fall in PHASES)
     reset_end = RESET_PERIODS * PERIOD_NS + 10
     logic = Path(corner["dir"]) / "logic_io.sp"
@@ -110,7 +109,6 @@ xstage inp inn ladp ladn vrefp vrefn vcm vcmi p1 p1e p2 pc pr cal swap
 + {sel}
 + force_en {force}
 + outp outn {d} vdd 0 stage
-+ {errors}
 
 * next stage, digitizer and logic
 xload outp outn p1 p2 vdd 0 next_stage

@@ -2,41 +2,40 @@
 .subckt mdac_core bp1p bp2p bp3p bp4p bp5p bp6p bp7p bp8p bp9p bp10p bp11p bp12p bp13p bp14p bp15p bp16p
 + bp1n bp2n bp3n bp4n bp5n bp6n bp7n bp8n bp9n bp10n bp11n bp12n bp13n bp14n bp15n bp16n
 + sump sumn ampp ampn outp outn p1 p1e vcmi vdd vss
-+ e1=0 e2=0 e3=0 e4=0 e5=0 e6=0 e7=0 e8=0 e9=0 e10=0 e11=0 e12=0 e13=0 e14=0 e15=0 e16=0
 
-* sampling units, unit k scaled by its error
-xcu1p sump bp1p sky130_fd_pr__cap_mim_m3_1 w={5*sqrt(1+e1)-0.15} l={5*sqrt(1+e1)-0.15} $ 50 fF x (1 + e1), top plate on the summing node
-xcu1n sumn bp1n sky130_fd_pr__cap_mim_m3_1 w={5*sqrt(1+e1)-0.15} l={5*sqrt(1+e1)-0.15} $ 50 fF x (1 + e1)
-xcu2p sump bp2p sky130_fd_pr__cap_mim_m3_1 w={5*sqrt(1+e2)-0.15} l={5*sqrt(1+e2)-0.15} $ 50 fF x (1 + e2)
-xcu2n sumn bp2n sky130_fd_pr__cap_mim_m3_1 w={5*sqrt(1+e2)-0.15} l={5*sqrt(1+e2)-0.15} $ 50 fF x (1 + e2)
-xcu3p sump bp3p sky130_fd_pr__cap_mim_m3_1 w={5*sqrt(1+e3)-0.15} l={5*sqrt(1+e3)-0.15} $ 50 fF x (1 + e3)
-xcu3n sumn bp3n sky130_fd_pr__cap_mim_m3_1 w={5*sqrt(1+e3)-0.15} l={5*sqrt(1+e3)-0.15} $ 50 fF x (1 + e3)
-xcu4p sump bp4p sky130_fd_pr__cap_mim_m3_1 w={5*sqrt(1+e4)-0.15} l={5*sqrt(1+e4)-0.15} $ 50 fF x (1 + e4)
-xcu4n sumn bp4n sky130_fd_pr__cap_mim_m3_1 w={5*sqrt(1+e4)-0.15} l={5*sqrt(1+e4)-0.15} $ 50 fF x (1 + e4)
-xcu5p sump bp5p sky130_fd_pr__cap_mim_m3_1 w={5*sqrt(1+e5)-0.15} l={5*sqrt(1+e5)-0.15} $ 50 fF x (1 + e5)
-xcu5n sumn bp5n sky130_fd_pr__cap_mim_m3_1 w={5*sqrt(1+e5)-0.15} l={5*sqrt(1+e5)-0.15} $ 50 fF x (1 + e5)
-xcu6p sump bp6p sky130_fd_pr__cap_mim_m3_1 w={5*sqrt(1+e6)-0.15} l={5*sqrt(1+e6)-0.15} $ 50 fF x (1 + e6)
-xcu6n sumn bp6n sky130_fd_pr__cap_mim_m3_1 w={5*sqrt(1+e6)-0.15} l={5*sqrt(1+e6)-0.15} $ 50 fF x (1 + e6)
-xcu7p sump bp7p sky130_fd_pr__cap_mim_m3_1 w={5*sqrt(1+e7)-0.15} l={5*sqrt(1+e7)-0.15} $ 50 fF x (1 + e7)
-xcu7n sumn bp7n sky130_fd_pr__cap_mim_m3_1 w={5*sqrt(1+e7)-0.15} l={5*sqrt(1+e7)-0.15} $ 50 fF x (1 + e7)
-xcu8p sump bp8p sky130_fd_pr__cap_mim_m3_1 w={5*sqrt(1+e8)-0.15} l={5*sqrt(1+e8)-0.15} $ 50 fF x (1 + e8)
-xcu8n sumn bp8n sky130_fd_pr__cap_mim_m3_1 w={5*sqrt(1+e8)-0.15} l={5*sqrt(1+e8)-0.15} $ 50 fF x (1 + e8)
-xcu9p sump bp9p sky130_fd_pr__cap_mim_m3_1 w={5*sqrt(1+e9)-0.15} l={5*sqrt(1+e9)-0.15} $ 50 fF x (1 + e9)
-xcu9n sumn bp9n sky130_fd_pr__cap_mim_m3_1 w={5*sqrt(1+e9)-0.15} l={5*sqrt(1+e9)-0.15} $ 50 fF x (1 + e9)
-xcu10p sump bp10p sky130_fd_pr__cap_mim_m3_1 w={5*sqrt(1+e10)-0.15} l={5*sqrt(1+e10)-0.15} $ 50 fF x (1 + e10)
-xcu10n sumn bp10n sky130_fd_pr__cap_mim_m3_1 w={5*sqrt(1+e10)-0.15} l={5*sqrt(1+e10)-0.15} $ 50 fF x (1 + e10)
-xcu11p sump bp11p sky130_fd_pr__cap_mim_m3_1 w={5*sqrt(1+e11)-0.15} l={5*sqrt(1+e11)-0.15} $ 50 fF x (1 + e11)
-xcu11n sumn bp11n sky130_fd_pr__cap_mim_m3_1 w={5*sqrt(1+e11)-0.15} l={5*sqrt(1+e11)-0.15} $ 50 fF x (1 + e11)
-xcu12p sump bp12p sky130_fd_pr__cap_mim_m3_1 w={5*sqrt(1+e12)-0.15} l={5*sqrt(1+e12)-0.15} $ 50 fF x (1 + e12)
-xcu12n sumn bp12n sky130_fd_pr__cap_mim_m3_1 w={5*sqrt(1+e12)-0.15} l={5*sqrt(1+e12)-0.15} $ 50 fF x (1 + e12)
-xcu13p sump bp13p sky130_fd_pr__cap_mim_m3_1 w={5*sqrt(1+e13)-0.15} l={5*sqrt(1+e13)-0.15} $ 50 fF x (1 + e13)
-xcu13n sumn bp13n sky130_fd_pr__cap_mim_m3_1 w={5*sqrt(1+e13)-0.15} l={5*sqrt(1+e13)-0.15} $ 50 fF x (1 + e13)
-xcu14p sump bp14p sky130_fd_pr__cap_mim_m3_1 w={5*sqrt(1+e14)-0.15} l={5*sqrt(1+e14)-0.15} $ 50 fF x (1 + e14)
-xcu14n sumn bp14n sky130_fd_pr__cap_mim_m3_1 w={5*sqrt(1+e14)-0.15} l={5*sqrt(1+e14)-0.15} $ 50 fF x (1 + e14)
-xcu15p sump bp15p sky130_fd_pr__cap_mim_m3_1 w={5*sqrt(1+e15)-0.15} l={5*sqrt(1+e15)-0.15} $ 50 fF x (1 + e15)
-xcu15n sumn bp15n sky130_fd_pr__cap_mim_m3_1 w={5*sqrt(1+e15)-0.15} l={5*sqrt(1+e15)-0.15} $ 50 fF x (1 + e15)
-xcu16p sump bp16p sky130_fd_pr__cap_mim_m3_1 w={5*sqrt(1+e16)-0.15} l={5*sqrt(1+e16)-0.15} $ 50 fF x (1 + e16)
-xcu16n sumn bp16n sky130_fd_pr__cap_mim_m3_1 w={5*sqrt(1+e16)-0.15} l={5*sqrt(1+e16)-0.15} $ 50 fF x (1 + e16)
+* sampling units
+xcu1p sump bp1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ 50 fF, top plate on the summing node
+xcu1n sumn bp1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcu2p sump bp2p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcu2n sumn bp2n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcu3p sump bp3p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcu3n sumn bp3n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcu4p sump bp4p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcu4n sumn bp4n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcu5p sump bp5p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcu5n sumn bp5n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcu6p sump bp6p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcu6n sumn bp6n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcu7p sump bp7p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcu7n sumn bp7n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcu8p sump bp8p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcu8n sumn bp8n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcu9p sump bp9p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcu9n sumn bp9n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcu10p sump bp10p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcu10n sumn bp10n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcu11p sump bp11p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcu11n sumn bp11n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcu12p sump bp12p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcu12n sumn bp12n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcu13p sump bp13p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcu13n sumn bp13n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcu14p sump bp14p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcu14n sumn bp14n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcu15p sump bp15p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcu15n sumn bp15n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcu16p sump bp16p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcu16n sumn bp16n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
 * feedback capacitor, eight units a side
 xcf1p sump outp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ 8 x 50 fF gives a nominal gain of 2
