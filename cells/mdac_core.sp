@@ -39,21 +39,21 @@ xcu16n sumn bp16n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
 * feedback capacitor, eight units a side
 xcf1p sump outp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ 8 x 50 fF gives a nominal gain of 2
-xcf1n sumn outn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ C_F unit
-xcf2p sump outp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ C_F unit
-xcf2n sumn outn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ C_F unit
-xcf3p sump outp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ C_F unit
-xcf3n sumn outn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ C_F unit
-xcf4p sump outp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ C_F unit
-xcf4n sumn outn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ C_F unit
-xcf5p sump outp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ C_F unit
-xcf5n sumn outn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ C_F unit
-xcf6p sump outp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ C_F unit
-xcf6n sumn outn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ C_F unit
-xcf7p sump outp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ C_F unit
-xcf7n sumn outn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ C_F unit
-xcf8p sump outp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ C_F unit
-xcf8n sumn outn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ C_F unit
+xcf1n sumn outn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcf2p sump outp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcf2n sumn outn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcf3p sump outp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcf3n sumn outn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcf4p sump outp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcf4n sumn outn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcf5p sump outp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcf5n sumn outn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcf6p sump outp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcf6n sumn outn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcf7p sump outp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcf7n sumn outn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcf8p sump outp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcf8n sumn outn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
 * opamp, sump drives the inverting input
 * Its outputs leave on ampp and ampn and are joined to outp and outn one level up, so a bench can break the loop there.
@@ -61,13 +61,13 @@ xamp sumn sump ampp ampn vdd vss opamp
 
 * clock buffers
 xmib1n p1eb p1e vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives 16 um of switch gate
-xmib1p p1eb p1e vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nfet for equal edges
+xmib1p p1eb p1e vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmib2n p1ed p1eb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives 4 um of switch gate
-xmib2p p1ed p1eb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nfet for equal edges
+xmib2p p1ed p1eb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmib3n p1b p1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives 24 um of switch gate
-xmib3p p1b p1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nfet for equal edges
+xmib3p p1b p1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmib4n p1d p1b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives 6 um of switch gate
-xmib4p p1d p1b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nfet for equal edges
+xmib4p p1d p1b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * noise-limiting capacitor across the outputs, two halves turned opposite ways
 xcbwa outp outn sky130_fd_pr__cap_mim_m3_1 w=13.08 l=13.08 $ 350 fF, sets the amplify-phase noise bandwidth
@@ -76,49 +76,11 @@ xcbwb outn outp sky130_fd_pr__cap_mim_m3_1 w=13.08 l=13.08 $ 350 fF, balances th
 * summing-node reset to vcmi
 xmrpp sump p1eb vcmi vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt keeps 0.3 V overdrive at 1.1 V, ss_cold
 xmrpn sump p1ed vcmi vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ helps at ff, offsets the pfet charge
-xmrnp sumn p1eb vcmi vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt keeps 0.3 V overdrive at 1.1 V, ss_cold
-xmrnn sumn p1ed vcmi vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ helps at ff, offsets the pfet charge
+xmrnp sumn p1eb vcmi vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmrnn sumn p1ed vcmi vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * output short
 xmosp outp p1b outn vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.6 ps=48.6 $ outputs sit near 1.15 V, lvt for ss_cold, 300 ohm keeps the Miller share of C_F small
 xmosn outp p1d outn vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ helps at ff
-
-* wire loads
-cwire_sump sump vss 10f $ wire load
-cwire_sumn sumn vss 10f $ wire load
-cwire_outp outp vss 10f $ wire load
-cwire_outn outn vss 10f $ wire load
-cwire_bp1p bp1p vss 3f $ wire and plate load
-cwire_bp1n bp1n vss 3f $ wire and plate load
-cwire_bp2p bp2p vss 3f $ wire and plate load
-cwire_bp2n bp2n vss 3f $ wire and plate load
-cwire_bp3p bp3p vss 3f $ wire and plate load
-cwire_bp3n bp3n vss 3f $ wire and plate load
-cwire_bp4p bp4p vss 3f $ wire and plate load
-cwire_bp4n bp4n vss 3f $ wire and plate load
-cwire_bp5p bp5p vss 3f $ wire and plate load
-cwire_bp5n bp5n vss 3f $ wire and plate load
-cwire_bp6p bp6p vss 3f $ wire and plate load
-cwire_bp6n bp6n vss 3f $ wire and plate load
-cwire_bp7p bp7p vss 3f $ wire and plate load
-cwire_bp7n bp7n vss 3f $ wire and plate load
-cwire_bp8p bp8p vss 3f $ wire and plate load
-cwire_bp8n bp8n vss 3f $ wire and plate load
-cwire_bp9p bp9p vss 3f $ wire and plate load
-cwire_bp9n bp9n vss 3f $ wire and plate load
-cwire_bp10p bp10p vss 3f $ wire and plate load
-cwire_bp10n bp10n vss 3f $ wire and plate load
-cwire_bp11p bp11p vss 3f $ wire and plate load
-cwire_bp11n bp11n vss 3f $ wire and plate load
-cwire_bp12p bp12p vss 3f $ wire and plate load
-cwire_bp12n bp12n vss 3f $ wire and plate load
-cwire_bp13p bp13p vss 3f $ wire and plate load
-cwire_bp13n bp13n vss 3f $ wire and plate load
-cwire_bp14p bp14p vss 3f $ wire and plate load
-cwire_bp14n bp14n vss 3f $ wire and plate load
-cwire_bp15p bp15p vss 3f $ wire and plate load
-cwire_bp15n bp15n vss 3f $ wire and plate load
-cwire_bp16p bp16p vss 3f $ wire and plate load
-cwire_bp16n bp16n vss 3f $ wire and plate load
 
 .ends mdac_core

@@ -1,0 +1,33 @@
+# MDAC core device cells
+
+# generate one device and write it under its own name
+proc device {name type args} {
+    set before [cellname list allcells]
+    magic::gencell sky130::$type xdevice {*}$args
+    foreach cell [cellname list allcells] {
+        if {[lsearch -exact $before $cell] < 0 && [string match ${type}_* $cell]} { set made $cell }
+    }
+    load $made
+    cellname rename $made $name
+    gds write build/gds/devices/$name.gds
+    puts "device $name"
+}
+
+# keep gate contacts on top and guard-ring metal on the left, so every terminal leaves vertically
+set mos {topc 1 botc 0 viagl 100 viagr 0 viagt 0 viagb 0 m 1}
+
+load scratch
+device unit sky130_fd_pr__cap_mim_m3_1 w 4.85 l 4.85 nx 1 ny 1
+device cbw sky130_fd_pr__cap_mim_m3_1 w 13.08 l 13.08 nx 1 ny 1
+device rload sky130_fd_pr__res_high_po_1p41 l 20
+device rref sky130_fd_pr__res_high_po_1p41 l 22
+device pair sky130_fd_pr__nfet_01v8_lvt w 7.5 l 0.35 nf 4 {*}$mos
+device tail sky130_fd_pr__nfet_01v8 w 10 l 0.5 nf 4 {*}$mos
+device diode sky130_fd_pr__nfet_01v8 w 10 l 0.5 nf 1 {*}$mos
+device rstp sky130_fd_pr__pfet_01v8_lvt w 4 l 0.35 nf 2 {*}$mos
+device rstn sky130_fd_pr__nfet_01v8_lvt w 2 l 0.15 nf 1 {*}$mos
+device shp sky130_fd_pr__pfet_01v8_lvt w 6 l 0.35 nf 4 {*}$mos
+device shn sky130_fd_pr__nfet_01v8_lvt w 6 l 0.15 nf 1 {*}$mos
+device bufn sky130_fd_pr__nfet_01v8 w 1 l 0.15 nf 1 {*}$mos
+device bufp sky130_fd_pr__pfet_01v8 w 2 l 0.15 nf 1 {*}$mos
+quit -noprompt

@@ -1,0 +1,21 @@
+# MDAC core layout picture
+import os
+import klayout.lay as lay
+
+GDS = "build/gds/mdac_core.gds"
+PNG = "doc/mdac_core_layout.png"
+PROPERTIES = os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp")
+
+# draw every level with the kit's layer colours
+view = lay.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
+view.load_layout(GDS)
+view.load_layer_props(PROPERTIES)
+view.max_hier()
+view.zoom_fit()
+
+# write a small picture for the documentation
+view.save_image(PNG, 520, 1100)
+print(f"wrote {PNG}, {os.path.getsize(PNG) // 1024} kB")
