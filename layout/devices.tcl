@@ -20,7 +20,7 @@ load scratch
 device unit sky130_fd_pr__cap_mim_m3_1 w 4.85 l 4.85 nx 1 ny 1
 device cbw sky130_fd_pr__cap_mim_m3_1 w 13.08 l 13.08 nx 1 ny 1
 device rload sky130_fd_pr__res_high_po_1p41 l 20
-device rref sky130_fd_pr__res_high_po_1p41 l 22
+device rref sky130_fd_pr__res_high_po_1p41 l 66
 device pair sky130_fd_pr__nfet_01v8_lvt w 7.5 l 0.35 nf 4 {*}$mos
 device tail sky130_fd_pr__nfet_01v8 w 10 l 0.5 nf 4 {*}$mos
 device diode sky130_fd_pr__nfet_01v8 w 10 l 0.5 nf 1 {*}$mos

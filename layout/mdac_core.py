@@ -155,48 +155,40 @@ for side in (-1, 1):
 SPINES = {"sump": -SUM_X, "sumn": SUM_X, "outp": -(AXIS_GAP + 1.5 * PITCH_X - TRACKS[EXIT_TRACK]),
           "outn": AXIS_GAP + 1.5 * PITCH_X - TRACKS[EXIT_TRACK], "ampp": -8.0, "ampn": 8.0, "tail": 0.0, "bias": -5.5,
           "vdd": -19.5, "vss": column_x(-1, 0) + 3.1, "p1eb": -12.0, "p1ed": -10.5, "p1b": 10.5, "p1d": 12.0}
-MOS = "mos"
-RES = "res"
-
-# device, x, mirrored, kind, terminals: (gate, stripes left to right, body) or (top, bottom)
+# device, x, mirrored, terminals: gate, stripes left to right, body
 ROWS = [
     (["p1eb", "p1ed"], ["vdd", "vss", "vcmi", "sump", "sumn"], [
-        ("rstp", -9.0, False, MOS, ("p1eb", ["vcmi", "sump", "vcmi"], "vdd")),
-        ("rstn", -5.5, False, MOS, ("p1ed", ["vcmi", "sump"], "vss")),
-        ("rstn", 5.5, True, MOS, ("p1ed", ["sumn", "vcmi"], "vss")),
-        ("rstp", 9.0, True, MOS, ("p1eb", ["vcmi", "sumn", "vcmi"], "vdd"))]),
+        ("rstp", -9.0, False, ("p1eb", ["vcmi", "sump", "vcmi"], "vdd")),
+        ("rstn", -5.5, False, ("p1ed", ["vcmi", "sump"], "vss")),
+        ("rstn", 5.5, True, ("p1ed", ["sumn", "vcmi"], "vss")),
+        ("rstp", 9.0, True, ("p1eb", ["vcmi", "sumn", "vcmi"], "vdd"))]),
     (["sump", "sumn"], ["tail", "ampp", "ampn", "vss"], [
-        ("pair", -2.8, False, MOS, ("sump", ["tail", "ampp", "tail", "ampp", "tail"], "vss")),
-        ("pair", 2.8, True, MOS, ("sumn", ["tail", "ampn", "tail", "ampn", "tail"], "vss"))]),
-    (["sump", "sumn"], ["tail", "ampp", "ampn", "vss"], [
-        ("pair", -2.8, False, MOS, ("sumn", ["tail", "ampn", "tail", "ampn", "tail"], "vss")),
-        ("pair", 2.8, True, MOS, ("sump", ["tail", "ampp", "tail", "ampp", "tail"], "vss"))]),
+        ("pair", -2.8, False, ("sump", ["tail", "ampp", "tail", "ampp", "tail"], "vss")),
+        ("pair", 2.8, True, ("sumn", ["tail", "ampn", "tail", "ampn", "tail"], "vss"))]),
+    (["sumn", "sump"], ["tail", "ampp", "ampn", "vss"], [
+        ("pair", -2.8, False, ("sumn", ["tail", "ampn", "tail", "ampn", "tail"], "vss")),
+        ("pair", 2.8, True, ("sump", ["tail", "ampp", "tail", "ampp", "tail"], "vss"))]),
     (["bias"], ["vss", "tail", "bias"], [
-        ("diode", -8.0, False, MOS, ("bias", ["vss", "bias"], "vss")),
-        ("tail", 2.5, False, MOS, ("bias", ["vss", "tail", "vss", "tail", "vss"], "vss"))]),
-    (["ampp", "ampn", "bias", "rmid1"], ["vdd", "rmid2"], [
-        ("rload", -12.0, False, RES, ("ampp", "vdd")),
-        ("rref", -4.0, False, RES, ("rmid1", "vdd")),
-        ("rref", 0.0, False, RES, ("rmid1", "rmid2")),
-        ("rref", 4.0, False, RES, ("bias", "rmid2")),
-        ("rload", 12.0, False, RES, ("ampn", "vdd"))]),
+        ("diode", -8.0, False, ("bias", ["vss", "bias"], "vss")),
+        ("tail", 2.5, False, ("bias", ["vss", "tail", "vss", "tail", "vss"], "vss"))]),
     (["p1b", "p1d"], ["vdd", "vss", "outp", "outn"], [
-        ("shp", -4.0, False, MOS, ("p1b", ["outn", "outp", "outn", "outp", "outn"], "vdd")),
-        ("shn", 4.0, False, MOS, ("p1d", ["outn", "outp"], "vss"))]),
+        ("shp", -4.0, False, ("p1b", ["outn", "outp", "outn", "outp", "outn"], "vdd")),
+        ("shn", 4.0, False, ("p1d", ["outn", "outp"], "vss"))]),
     (["p1e", "p1eb", "p1", "p1b"], ["vss", "vdd", "p1eb", "p1ed", "p1b", "p1d"], [
-        ("bufn", -14.4, False, MOS, ("p1e", ["vss", "p1eb"], "vss")),
-        ("bufp", -10.8, False, MOS, ("p1e", ["vdd", "p1eb"], "vdd")),
-        ("bufn", -7.2, False, MOS, ("p1eb", ["vss", "p1ed"], "vss")),
-        ("bufp", -3.6, False, MOS, ("p1eb", ["vdd", "p1ed"], "vdd")),
-        ("bufn", 3.6, False, MOS, ("p1", ["vss", "p1b"], "vss")),
-        ("bufp", 7.2, False, MOS, ("p1", ["vdd", "p1b"], "vdd")),
-        ("bufn", 10.8, False, MOS, ("p1b", ["vss", "p1d"], "vss")),
-        ("bufp", 14.4, False, MOS, ("p1b", ["vdd", "p1d"], "vdd"))]),
+        ("bufn", -14.4, False, ("p1e", ["vss", "p1eb"], "vss")),
+        ("bufp", -10.8, False, ("p1e", ["vdd", "p1eb"], "vdd")),
+        ("bufn", -7.2, False, ("p1eb", ["vss", "p1ed"], "vss")),
+        ("bufp", -3.6, False, ("p1eb", ["vdd", "p1ed"], "vdd")),
+        ("bufn", 3.6, False, ("p1", ["vss", "p1b"], "vss")),
+        ("bufp", 7.2, False, ("p1", ["vdd", "p1b"], "vdd")),
+        ("bufn", 10.8, False, ("p1b", ["vss", "p1d"], "vss")),
+        ("bufp", 14.4, False, ("p1b", ["vdd", "p1d"], "vdd"))]),
 ]
 BUS_PITCH = 0.7
 spine_ends = {net: [DROP_Y - 1.5] for net in ("sump", "sumn")}
 spine_ends.update({"outp": [COLLECT_Y], "outn": [COLLECT_Y], "vss": [-PITCH_Y - 2.0]})
 bus_y = {}
+centers = []
 cursor = DROP_Y - 2.5
 
 
@@ -213,18 +205,13 @@ for above, below, devices in ROWS:
     heights = [layout.cell(device[0]).dbbox().height() for device in devices]
     up = {net: cursor - 0.5 - BUS_PITCH * i for i, net in enumerate(above)}
     center = cursor - 0.5 - BUS_PITCH * len(above) - 0.4 - max(heights) / 2
+    centers.append(center)
     bottom = center - max(heights) / 2
     down = {net: bottom - 0.8 - BUS_PITCH * i for i, net in enumerate(below)}
     cursor = bottom - 0.8 - BUS_PITCH * len(below)
     reach = {}
-    for cell, x, mirror, kind, terminals in devices:
+    for cell, x, mirror, (gate, stripes, body) in devices:
         boxes, outline = place(cell, x, center, mirror)
-        if kind == RES:
-            upper, lower = sorted(boxes, key=lambda box: -box.top)
-            reach.setdefault(("up", terminals[0]), []).append(drop(upper, up[terminals[0]], True, 0.3))
-            reach.setdefault(("down", terminals[1]), []).append(drop(lower, down[terminals[1]], False, 0.3))
-            continue
-        gate, stripes, body = terminals
         guard = max(boxes, key=lambda box: box.height())
         pads = [box for box in boxes if box.height() < 0.4]
         fingers = [box for box in boxes if box is not guard and box not in pads]
@@ -243,6 +230,21 @@ for above, below, devices in ROWS:
             spine_ends.setdefault(net, []).append(y)
         rect("m2", min(xs) - 0.16, y - 0.16, max(xs) + 0.16, y + 0.16)
         bus_y[net] = y
+
+# poly resistors beside the rows, each end lifted to metal 4 and run to its spine
+RESISTORS = [("rload", -40.5, "ampp", "vdd"), ("rref", -37.0, "vdd", "bias"), ("rload", 40.5, "ampn", "vdd")]
+for cell, x, upper_net, lower_net in RESISTORS:
+    boxes, outline = place(cell, x, round(centers[2], 1))
+    for box, net in zip(sorted(boxes, key=lambda box: -box.top), (upper_net, lower_net)):
+        y = round(box.center().y, 2)
+        via1(x, y + 0.6)
+        wire("m2", x, y + 0.6, x, y, 0.4)
+        via2(x, y)
+        wire("m3", x, y, x, y - 0.6, 0.4)
+        via3(x, y - 0.6)
+        wire("m4", x, y - 0.6, SPINES[net], y - 0.6, 0.6)
+        via3(SPINES[net], y - 0.6)
+        spine_ends[net].append(y - 0.6)
 
 # noise-limiting capacitors below the rows, their plates crossed between the outputs
 CAP_X = 8.1

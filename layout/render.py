@@ -16,6 +16,7 @@ view.load_layer_props(PROPERTIES)
 view.max_hier()
 view.zoom_fit()
 
-# write a small picture for the documentation
-view.save_image(PNG, 520, 1100)
+# write a small picture for the documentation, 500 pixels wide
+box = view.active_cellview().cell.dbbox()
+view.save_image(PNG, 500, int(500 * box.height() / box.width()))
 print(f"wrote {PNG}, {os.path.getsize(PNG) // 1024} kB")
