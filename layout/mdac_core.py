@@ -246,25 +246,19 @@ for cell, x, upper_net, lower_net in RESISTORS:
         via3(SPINES[net], y - 0.6)
         spine_ends[net].append(y - 0.6)
 
-# noise-limiting capacitors below the rows, their plates crossed between the outputs
-CAP_X = 8.1
-cap_y = cursor - 8.0
-for side, top_net, bottom_net in ((-1, "outp", "outn"), (1, "outn", "outp")):
+# noise-limiting capacitors beside the last rows, their plates crossed between the outputs
+CAP_X = 41.8
+cap_y = cursor + 6.0
+for side, top_net, bottom_net, low in ((-1, "outp", "outn", cap_y - 8.2), (1, "outn", "outp", cap_y - 9.0)):
     x = side * CAP_X
-    place("cbw", x, cap_y, mirror=side > 0)
-    wire("m4", x + side * 6.9, cap_y, SPINES[top_net], cap_y, 0.6)
+    place("cbw", x, cap_y, mirror=side < 0)
+    wire("m4", x - side * 6.9, cap_y, SPINES[top_net], cap_y, 0.6)
     via3(SPINES[top_net], cap_y)
+    strip = x + side * 7.21
+    wire("m4", strip, cap_y - 6.6, strip, low, 0.4)
+    wire("m4", strip, low, SPINES[bottom_net], low, 0.4)
+    via3(SPINES[bottom_net], low)
     spine_ends[top_net].append(cap_y)
-    strip = x - side * 7.21
-    if side < 0:
-        low = cap_y - 9.0
-        wire("m3", strip, cap_y - 6.2, strip, low, 0.4)
-        wire("m3", strip, low, SPINES[bottom_net], low, 0.4)
-    else:
-        low = cap_y - 8.2
-        wire("m4", strip, cap_y - 6.6, strip, low, 0.4)
-        wire("m4", strip, low, SPINES[bottom_net], low, 0.4)
-        via3(SPINES[bottom_net], low)
     spine_ends[bottom_net].append(low)
 
 # vertical metal 3 spines between the rows
