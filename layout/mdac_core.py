@@ -4,11 +4,9 @@ import klayout.db as db
 DEVICES = "build/gds/devices"
 OUT = "build/gds/mdac_core.gds"
 
-LAYERS = {"li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44), "m2": (69, 20),
-          "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "via4": (71, 44),
-          "m5": (72, 20)}
-LABELS = {"m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
-PINS = {"m2": (69, 16), "m3": (70, 16), "m4": (71, 16)}
+LAYERS = {"m1": (68, 20), "via1": (68, 44), "m2": (69, 20), "via2": (69, 44), "m3": (70, 20),
+          "via3": (70, 44), "m4": (71, 20), "via4": (71, 44), "m5": (72, 20),
+          "m2_label": (69, 5), "m2_pin": (69, 16), "m3_label": (70, 5), "m3_pin": (70, 16)}
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -16,8 +14,7 @@ for name in ["unit", "cbw", "rload", "rref", "pair", "tail", "diode", "rstp", "r
              "shp", "shn", "bufn", "bufp"]:
     layout.read(f"{DEVICES}/{name}.gds")
 top = layout.create_cell("mdac_core")
-layer = {key: layout.layer(*value) for key, value in {**LAYERS, **{k + "_label": v for k, v in LABELS.items()},
-                                                     **{k + "_pin": v for k, v in PINS.items()}}.items()}
+layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
 
 
 def rect(name, x1, y1, x2, y2):
@@ -66,9 +63,8 @@ def label(metal, x, y, net):
 def place(cell, x, y, mirror=False):
     trans = db.DTrans(db.DTrans.M90 if mirror else db.DTrans.R0, db.DVector(x, y))
     top.insert(db.DCellInstArray(layout.cell(cell).cell_index(), trans))
-    shapes = layout.cell(cell).shapes(layout.layer(*LAYERS["m1"]))
-    boxes = sorted((shape.dbbox().transformed(trans) for shape in shapes.each()), key=lambda box: box.left)
-    return boxes, layout.cell(cell).dbbox().transformed(trans)
+    shapes = layout.cell(cell).shapes(layer["m1"])
+    return sorted((shape.dbbox().transformed(trans) for shape in shapes.each()), key=lambda box: box.left)
 
 
 # capacitor array
@@ -89,20 +85,17 @@ def at(side, column, x):
     return column_x(side, column) - side * x
 
 
-# place the units, each half mirrored about the axis
+# place the units, each half mirrored about the axis, and short every dummy
 for side in (-1, 1):
     for column in range(-1, 4):
         for row in range(-1, 7):
-            place("unit", column_x(side, column), row * PITCH_Y, mirror=side > 0)
-
-# short every dummy and tie the ring together on metal 4
-for side in (-1, 1):
-    for column in range(-1, 4):
-        for row in range(-1, 7):
-            if 0 <= column <= 3 and 0 <= row <= 5:
-                continue
             x, y = column_x(side, column), row * PITCH_Y
-            rect("m4", x - side * 1.3, y - 0.6, x - side * 3.0, y + 0.6)
+            place("unit", x, y, mirror=side > 0)
+            if not (0 <= column <= 3 and 0 <= row <= 5):
+                rect("m4", at(side, column, 1.3), y - 0.6, at(side, column, 3.0), y + 0.6)
+
+# tie the dummy ring together on metal 4
+for side in (-1, 1):
     x = at(side, -1, -0.73)
     rect("m4", x - 0.8, -PITCH_Y, x + 0.8, 6 * PITCH_Y)
 for y in (-PITCH_Y, 6 * PITCH_Y):
@@ -187,7 +180,7 @@ ROWS = [
 BUS_PITCH = 0.7
 spine_ends = {net: [DROP_Y - 1.5] for net in ("sump", "sumn")}
 spine_ends.update({"outp": [COLLECT_Y], "outn": [COLLECT_Y], "vss": [-PITCH_Y - 2.0]})
-bus_y = {}
+bus_start = {}
 centers = []
 cursor = DROP_Y - 2.5
 
@@ -211,7 +204,7 @@ for above, below, devices in ROWS:
     cursor = bottom - 0.8 - BUS_PITCH * len(below)
     reach = {}
     for cell, x, mirror, (gate, stripes, body) in devices:
-        boxes, outline = place(cell, x, center, mirror)
+        boxes = place(cell, x, center, mirror)
         guard = max(boxes, key=lambda box: box.height())
         pads = [box for box in boxes if box.height() < 0.4]
         fingers = [box for box in boxes if box is not guard and box not in pads]
@@ -229,12 +222,12 @@ for above, below, devices in ROWS:
             via2(SPINES[net], y)
             spine_ends.setdefault(net, []).append(y)
         rect("m2", min(xs) - 0.16, y - 0.16, max(xs) + 0.16, y + 0.16)
-        bus_y[net] = y
+        bus_start[net] = (min(xs), y)
 
 # poly resistors beside the rows, each end lifted to metal 4 and run to its spine
 RESISTORS = [("rload", -40.5, "ampp", "vdd"), ("rref", -37.0, "vdd", "bias"), ("rload", 40.5, "ampn", "vdd")]
 for cell, x, upper_net, lower_net in RESISTORS:
-    boxes, outline = place(cell, x, round(centers[2], 1))
+    boxes = place(cell, x, round(centers[2], 1))
     for box, net in zip(sorted(boxes, key=lambda box: -box.top), (upper_net, lower_net)):
         y = round(box.center().y, 2)
         via1(x, y + 0.6)
@@ -269,9 +262,7 @@ for net, ends in spine_ends.items():
 for net in ("sump", "sumn", "outp", "outn", "ampp", "ampn", "vdd", "vss"):
     label("m3", SPINES[net], min(spine_ends[net]) + 0.2, net)
 for net in ("p1", "p1e", "vcmi"):
-    shapes = [box for box in top.shapes(layer["m2"]).each() if abs(box.dbox.center().y - bus_y[net]) < 1e-6]
-    box = max((shape.dbox for shape in shapes), key=lambda box: box.width())
-    label("m2", box.left + 0.2, bus_y[net], net)
+    label("m2", *bus_start[net], net)
 
 layout.write(OUT)
 print(f"wrote {OUT}, {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")
