@@ -148,7 +148,8 @@ for side in (-1, 1):
 SPINES = {"sump": -SUM_X, "sumn": SUM_X, "outp": -(AXIS_GAP + 1.5 * PITCH_X - TRACKS[EXIT_TRACK]),
           "outn": AXIS_GAP + 1.5 * PITCH_X - TRACKS[EXIT_TRACK], "ampp": -8.0, "ampn": 8.0, "tail": 0.0, "bias": -5.5,
           "vdd": -19.5, "vss": column_x(-1, 0) + 3.1, "p1eb": -12.0, "p1ed": -10.5, "p1b": 10.5, "p1d": 12.0}
-# device, x, mirrored, terminals: gate, stripes left to right, body
+# each row: gate buses above, source and drain buses below, and its devices
+# (cell, x, mirrored, (gate, stripes left to right, body))
 ROWS = [
     (["p1eb", "p1ed"], ["vdd", "vss", "vcmi", "sump", "sumn"], [
         ("rstp", -9.0, False, ("p1eb", ["vcmi", "sump", "vcmi"], "vdd")),
