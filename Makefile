@@ -7,7 +7,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 
 .PHONY: all logic test stage signoff layout layout-png clean
 
-all: logic
+all: logic layout
 
 include Makefile.logic
 
@@ -31,4 +31,4 @@ layout-png: layout
 	$(PYTHON_EXE) layout/render.py
 
 clean:
-	rm -rf build/logic
+	rm -rf build/logic build/gds

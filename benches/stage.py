@@ -4,7 +4,6 @@
 import os
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -36,6 +35,48 @@ def env(name):
     if value is None:
         sys.exit(f"stage: {name} is not set; run this bench through signoff")
     return value
+
+
+def unit_capacitors(netlist):
+    """Kit MIM instances of mdac_core on each unit's bottom-plate nets, by unit."""
+    text = Path(netlist).read_text().replace("\n+", " ")
+    body = None
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "mdac_core"]:
+            body = []
+        elif body is not None and words[:1] == [".ends"]:
+            break
+        elif body is not None and words:
+            body.append(words)
+    if body is None:
+        sys.exit(f"stage: no mdac_core subcircuit in {netlist}")
+    units = {k: [] for k in range(1, 17)}
+    nets = {f"bp{k}{side}": k for k in units for side in "pn"}
+    for words in body:
+        if not words[0].lower().startswith("x"):
+            continue
+        model = [w for w in words[1:] if "=" not in w][-1]
+        if model != "sky130_fd_pr__cap_mim_m3_1":
+            continue
+        for net in words[1:3]:
+            if net in nets:
+                units[nets[net]].append(words[0].lower())
+    for k, names in units.items():
+        if len(names) < 2:
+            sys.exit(f"stage: unit {k} has {len(names)} MIM elements on bp{k}p and bp{k}n")
+    return units
+
+
+def unit_error_lines(netlist):
+    """Control lines that scale every MIM element of unit k by (1 + e_k)."""
+    lines = []
+    for k, names in unit_capacitors(netlist).items():
+        for name in names:
+            element = f"@c.xstage.xmdac.xcore.{name}.c1[capacitance]"
+            lines.append(f"let cunit = {element}")
+            lines.append(f"alter {element} = cunit * {1 + UNIT_ERRORS[k - 1]:.4f}")
+    return "\n".join(lines)
 
 
 def level_volts(k):
@@ -82,12 +123,16 @@ def deck(run, shift, corner):
 .param vcmi={VCMI_V}
 .options reltol=1e-4 klu
 
-* supplies and references
+* supply, references through 50 ohm
 vvdd vdd 0 {vdd}
-vvrefp vrefp 0 {corner['vrefp']}
-vvrefn vrefn 0 {corner['vrefn']}
-vvcm vcm 0 {vcm}
-vvcmi vcmi 0 {VCMI_V}
+vvrefp vrefp_src 0 {corner['vrefp']}
+rvrefp vrefp_src vrefp 50
+vvrefn vrefn_src 0 {corner['vrefn']}
+rvrefn vrefn_src vrefn 50
+vvcm vcm_src 0 {vcm}
+rvcm vcm_src vcm 50
+vvcmi vcmi_src 0 {VCMI_V}
+rvcmi vcmi_src vcmi 50
 vladp ladp_src 0 {ladp:.6f}
 rladp ladp_src ladp 50
 vladn ladn_src 0 {ladn:.6f}
@@ -104,7 +149,7 @@ rinp inp_src inp 50
 vinn inn_src 0 pwl({input_pwl(vcm, -1)})
 rinn inn_src inn 50
 
-* stage with fixed unequal unit errors
+* stage
 xstage inp inn ladp ladn vrefp vrefn vcm vcmi p1 p1e p2 pc pr cal swap
 + {sel}
 + force_en {force}
@@ -119,27 +164,43 @@ xlogic outp outn {d} rst_n strobe {sel} swap
 set num_threads=1
 set xtrtol=7
 save outp outn
+
+* scale the units by their fixed errors
+{unit_error_lines(corner['netlist'])}
+
 tran 0.5n {STOP_PERIODS * PERIOD_NS}n
 {logic_io.eprvcd_command(str(vcd))}
+rusage all
 quit
 .endc
 .end
 """
 
 
-def simulate(run, shift, corner):
+def start(run, shift, corner):
     path = Path(corner["dir"]) / f"{run}.sp"
     log = Path(corner["dir"]) / f"{run}.log"
     path.write_text(deck(run, shift, corner))
     print(f"stage: {run} run at {corner['name']} started", flush=True)
-    start = time.time()
-    with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", str(path)], stdout=out,
-                                stderr=subprocess.STDOUT, cwd=corner["dir"])
-    minutes = (time.time() - start) / 60
-    print(f"stage: {run} run took {minutes:.1f} min", flush=True)
-    if result.returncode != 0:
-        sys.exit(f"stage: ngspice exited {result.returncode} in the {run} run, see {log}")
+    out = open(log, "w")
+    process = subprocess.Popen(["ngspice", "-b", str(path)], stdout=out,
+                               stderr=subprocess.STDOUT, cwd=corner["dir"])
+    return run, process, out, log
+
+
+def wait(started):
+    run, process, out, log = started
+    _, status, usage = os.wait4(process.pid, 0)
+    out.close()
+    minutes = (usage.ru_utime + usage.ru_stime) / 60
+    print(f"stage: {run} run took {minutes:.1f} CPU min", flush=True)
+    return run, os.waitstatus_to_exitcode(status), log, minutes
+
+
+def finish(ended, corner):
+    run, code, log, minutes = ended
+    if code != 0:
+        sys.exit(f"stage: ngspice exited {code} in the {run} run, see {log}")
     rows = records.read_records(Path(corner["dir"]) / f"{run}.vcd", expected=CONVERSIONS,
                                 instance="xlogic", log=log)
 
@@ -156,7 +217,7 @@ def simulate(run, shift, corner):
                  f"{misses[:4]}")
     if not all(rows.valid[FIRST_LEVEL:CONVERSIONS]) or not all(rows.cal_done[FIRST_LEVEL:CONVERSIONS]):
         sys.exit(f"stage: the {run} run's levels are not all valid and calibrated")
-    return rows
+    return rows, minutes
 
 
 def main():
@@ -171,22 +232,26 @@ def main():
         "dir": env("SIGNOFF_DIR"),
     }
 
-    # run the two calibrations one after the other
-    nominal = simulate("nominal", 0.0, corner)
-    shifted = simulate("shifted", LADDER_SHIFT_V, corner)
+    # run the two calibrations side by side
+    runs = [start("nominal", 0.0, corner), start("shifted", LADDER_SHIFT_V, corner)]
+    ended = [wait(r) for r in runs]
+    (nominal, minutes_nominal), (shifted, minutes_shifted) = [finish(e, corner) for e in ended]
 
     vrefp = float(corner["vrefp"])
     vrefn = float(corner["vrefn"])
     first = nominal.corrected[FIRST_LEVEL:CONVERSIONS]
     second = shifted.corrected[FIRST_LEVEL:CONVERSIONS]
     alpha = calibration.calibrate(nominal.code[:64]).alpha
+    alpha_shifted = calibration.calibrate(shifted.code[:64]).alpha
     error = figures.error_lsb(first, vrefp, vrefn)
     offset = figures.offset_lsb(first, vrefp, vrefn)
     shift = figures.shift_lsb(first, second, vrefp, vrefn)
     changed = figures.region_changes(nominal.d[FIRST_LEVEL:CONVERSIONS],
                                      shifted.d[FIRST_LEVEL:CONVERSIONS])
 
+    print(f"cpu_min = {minutes_nominal + minutes_shifted:.1f}")
     print(f"alpha = {alpha:.5f}")
+    print(f"alpha_shifted = {alpha_shifted:.5f}")
     print(f"offset_lsb = {offset:.4f}")
     print(f"regions_changed = {changed}")
     print(f"error_lsb = {error:.4f}")
