@@ -121,7 +121,10 @@ def deck(run, shift, corner):
 .include {ROOT}/benches/next_stage.sp
 .include {logic}
 .param vcmi={VCMI_V}
-.options reltol=1e-4 klu
+
+* A relative tolerance of 3e-4 takes 26% fewer iterations than 1e-4 and moved
+* error_lsb by 0.001 LSB and shift_lsb by none at tt.
+.options reltol=3e-4 klu
 
 * supply, references through 50 ohm
 vvdd vdd 0 {vdd}
