@@ -1,5 +1,8 @@
 Loop gain of the MDAC in the amplify phase
 
+.include $ROOT/benches/region8.sp
+.include $ROOT/benches/next_stage.sp
+
 .param decon=1
 
 * supply and bench levels, 50 ohm each
@@ -22,36 +25,8 @@ rp1e low_s p1e 50
 rp2 high_s p2 50
 rpr low_s pr 50
 rswap low_s swap 50
-rd1 dec_s d1 50
-rdb1 low_s db1 50
-rd2 dec_s d2 50
-rdb2 low_s db2 50
-rd3 dec_s d3 50
-rdb3 low_s db3 50
-rd4 dec_s d4 50
-rdb4 low_s db4 50
-rd5 dec_s d5 50
-rdb5 low_s db5 50
-rd6 dec_s d6 50
-rdb6 low_s db6 50
-rd7 dec_s d7 50
-rdb7 low_s db7 50
-rd8 dec_s d8 50
-rdb8 low_s db8 50
-rd9 low_s d9 50
-rdb9 dec_s db9 50
-rd10 low_s d10 50
-rdb10 dec_s db10 50
-rd11 low_s d11 50
-rdb11 dec_s db11 50
-rd12 low_s d12 50
-rdb12 dec_s db12 50
-rd13 low_s d13 50
-rdb13 dec_s db13 50
-rd14 low_s d14 50
-rdb14 dec_s db14 50
-rd15 low_s d15 50
-rdb15 dec_s db15 50
+xdec dec_s low_s d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ db1 db2 db3 db4 db5 db6 db7 db8 db9 db10 db11 db12 db13 db14 db15 region8
 
 * idle bus, gate lines low
 rbusp vcm busp 50
@@ -74,18 +49,7 @@ rbias_u16p bp16p vcm 1g noisy=0
 rbias_u16n bp16n vcm 1g noisy=0
 
 * next stage, 400 fF a side, joined in p2 and emptied in p1
-xmlbn p2b p2 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmlbp p2b p2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmlcn p1b p1 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmlcp p1b p1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmljpn outp p2 loadp 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmljpp outp p2b loadp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xclp loadp 0 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
-xmljnn outn p2 loadn 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmljnp outn p2b loadn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xcln loadn 0 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
-xmlen loadp p1 loadn 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmlep loadp p1b loadn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload outp outn p1 p2 vdd 0 next_stage
 
 * loop break between the opamp outputs and the MDAC outputs
 vprobe_p outp ampp dc 0 ac 1

@@ -1,5 +1,9 @@
 Residue settling of the MDAC
 
+.include $ROOT/benches/bus_load.sp
+.include $ROOT/benches/region8.sp
+.include $ROOT/benches/next_stage.sp
+
 * amplify phase stretched by this factor in the reference run
 .param stretch=1
 .param vid=0.18
@@ -34,36 +38,8 @@ rpr pr_s pr 50
 
 * region 8 decisions, valid 0.5 ns after pc rises
 vdec dec_s 0 pulse(0 {vdd} 24.45n 100p 100p {25n*stretch-0.6n} 1u)
-rd1 dec_s d1 50
-rdb1 low_s db1 50
-rd2 dec_s d2 50
-rdb2 low_s db2 50
-rd3 dec_s d3 50
-rdb3 low_s db3 50
-rd4 dec_s d4 50
-rdb4 low_s db4 50
-rd5 dec_s d5 50
-rdb5 low_s db5 50
-rd6 dec_s d6 50
-rdb6 low_s db6 50
-rd7 dec_s d7 50
-rdb7 low_s db7 50
-rd8 dec_s d8 50
-rdb8 low_s db8 50
-rd9 low_s d9 50
-rdb9 dec_s db9 50
-rd10 low_s d10 50
-rdb10 dec_s db10 50
-rd11 low_s d11 50
-rdb11 dec_s db11 50
-rd12 low_s d12 50
-rdb12 dec_s db12 50
-rd13 low_s d13 50
-rdb13 dec_s db13 50
-rd14 low_s d14 50
-rdb14 dec_s db14 50
-rd15 low_s d15 50
-rdb15 dec_s db15 50
+xdec dec_s low_s d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ db1 db2 db3 db4 db5 db6 db7 db8 db9 db10 db11 db12 db13 db14 db15 region8
 
 * input, 50 ohm a side
 vinp inp_s 0 {vcm+vid/2}
@@ -75,67 +51,8 @@ rinn inn_s inn 50
 xbootp inp busp gatep p1 cal vdd 0 bootsw
 xbootn inn busn gaten p1 cal vdd 0 bootsw
 
-* comparator sampling networks on the bus, 15 a side
-xmcs1p cs1p gatep busp 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xccs1p vcm cs1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xmcs2p cs2p gatep busp 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xccs2p vcm cs2p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xmcs3p cs3p gatep busp 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xccs3p vcm cs3p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xmcs4p cs4p gatep busp 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xccs4p vcm cs4p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xmcs5p cs5p gatep busp 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xccs5p vcm cs5p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xmcs6p cs6p gatep busp 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xccs6p vcm cs6p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xmcs7p cs7p gatep busp 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xccs7p vcm cs7p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xmcs8p cs8p gatep busp 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xccs8p vcm cs8p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xmcs9p cs9p gatep busp 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xccs9p vcm cs9p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xmcs10p cs10p gatep busp 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xccs10p vcm cs10p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xmcs11p cs11p gatep busp 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xccs11p vcm cs11p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xmcs12p cs12p gatep busp 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xccs12p vcm cs12p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xmcs13p cs13p gatep busp 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xccs13p vcm cs13p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xmcs14p cs14p gatep busp 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xccs14p vcm cs14p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xmcs15p cs15p gatep busp 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xccs15p vcm cs15p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xmcs1n cs1n gaten busn 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xccs1n vcm cs1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xmcs2n cs2n gaten busn 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xccs2n vcm cs2n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xmcs3n cs3n gaten busn 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xccs3n vcm cs3n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xmcs4n cs4n gaten busn 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xccs4n vcm cs4n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xmcs5n cs5n gaten busn 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xccs5n vcm cs5n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xmcs6n cs6n gaten busn 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xccs6n vcm cs6n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xmcs7n cs7n gaten busn 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xccs7n vcm cs7n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xmcs8n cs8n gaten busn 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xccs8n vcm cs8n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xmcs9n cs9n gaten busn 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xccs9n vcm cs9n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xmcs10n cs10n gaten busn 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xccs10n vcm cs10n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xmcs11n cs11n gaten busn 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xccs11n vcm cs11n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xmcs12n cs12n gaten busn 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xccs12n vcm cs12n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xmcs13n cs13n gaten busn 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xccs13n vcm cs13n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xmcs14n cs14n gaten busn 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xccs14n vcm cs14n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xmcs15n cs15n gaten busn 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xccs15n vcm cs15n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+* comparator sampling networks on the bus
+xbus busp busn gatep gaten vcm 0 bus_load
 
 * MDAC
 xswitch busp busn gatep gaten d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
@@ -146,18 +63,7 @@ xcore bp1p bp2p bp3p bp4p bp5p bp6p bp7p bp8p bp9p bp10p bp11p bp12p bp13p bp14p
 + bp1n bp2n bp3n bp4n bp5n bp6n bp7n bp8n bp9n bp10n bp11n bp12n bp13n bp14n bp15n bp16n sump sumn outp outn outp outn p1 p1e vcmi vdd 0 mdac_core
 
 * next stage, 400 fF a side, joined in p2 and emptied in p1
-xmlbn p2b p2 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmlbp p2b p2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmlcn p1b p1 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmlcp p1b p1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmljpn outp p2 loadp 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmljpp outp p2b loadp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xclp loadp 0 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
-xmljnn outn p2 loadn 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmljnp outn p2b loadn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xcln loadn 0 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
-xmlen loadp p1 loadn 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmlep loadp p1b loadn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload outp outn p1 p2 vdd 0 next_stage
 
 * on-resistance fixtures, open in the transients
 isum_p 0 sump dc 0
