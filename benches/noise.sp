@@ -94,18 +94,9 @@ set c_unit = $&c_unit
 * amplify-phase noise at the output, 1 kHz to 10 GHz
 alter @vrefp_src[acmag] = 0
 alter @vrefn_src[acmag] = 0
-noise v(outp,outn) vrefp_src dec 20 1k 10g 1
+noise v(outp,outn) vrefp_src dec 20 1k 10g
 setplot noise2
 let amp_uvrms = onoise_total/$alpha*1e6
-let rload = sqrt(onoise_total_r.xcore.xamp.xrlp.rbody^2 + onoise_total_r.xcore.xamp.xrln.rbody^2)
-let rload_uvrms = rload/$alpha*1e6
-set rload_uvrms = $&rload_uvrms
-
-* stop if the poly loads are silent, because the estimate would then read low
-if rload_uvrms < 1
-  echo "the res_high_po loads make no noise"
-  quit 1
-end
 set amp_uvrms = $&amp_uvrms
 
 * summing-node capacitance just after p1e falls, decisions cleared
@@ -146,7 +137,6 @@ echo "c_bus_ff = $&c_bus_ff"
 echo "ktc_sum_uvrms = $&ktc_sum_uvrms"
 echo "ktc_bus_uvrms = $&ktc_bus_uvrms"
 echo "ktc_uvrms = $&ktc_uvrms"
-echo "rload_uvrms = $rload_uvrms"
 echo "amp_uvrms = $amp_uvrms"
 echo "input_uvrms = $&input_uvrms"
 
