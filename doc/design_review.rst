@@ -62,9 +62,10 @@ First round
      - Two stage transients in parallel, four corners and a fault aimed at the stage row did not
        fit the CI time.
      - serious
-     - The stage command runs its two transients one after the other, hd3 runs without decisions
-       or logic, and every planted fault aims at a short bench.
-     - The CI log's time per bench.
+     - hd3 runs without decisions or logic, and every planted fault aims at a short bench. The
+       stage command first ran its two transients one after the other. Finding T1 restated the
+       budget in CPU minutes, and the two runs now start together.
+     - The CPU minutes of every bench from the CI run, recorded in the design notes.
    * - R7
      - The noise budget left out the summing-node share of kT/C and the bus.
      - minor
@@ -94,9 +95,10 @@ Second round
        j x beta_16 / 16, still passed. With units 1 to 8 1% large and 9 to 16 1% small, the error
        would be about 2.5 LSB.
      - serious
-     - The stage runs give the 16 units fixed, unequal errors near +/-1% (unit 16 included)
-       through the mdac_core parameters e1 to e16.
-     - The stage bench at tt (nominal and shifted runs).
+     - The stage runs give the 16 units fixed, unequal errors near +/-1% (unit 16 included). The
+       stage bench scales each unit's kit capacitor with ``alter`` (finding T2), so the product
+       cells carry no error parameter.
+     - The stage bench at every corner (nominal and shifted runs).
    * - S2
      - No bench measured the sampling skew between the MDAC and the comparators, which the model
        and the residue range depend on. A 1 ns skew at 9.7 MHz full scale would push the residue
@@ -104,7 +106,7 @@ Second round
      - serious
      - A short transistor bench with live decisions and a full-scale 9.7 MHz input at every
        corner, whose skew the model takes, and a model back end that clips at 200 mV.
-     - Not built yet (listed in signoff/pending under ``skew-bench``).
+     - The skew bench at every corner, with the project row skew (within 100 ps).
    * - S3
      - The logic changed the forcing at strobe, 0.5 ns before p2 fell, so a real next stage would
        sample a residue already moving.
@@ -113,3 +115,54 @@ Second round
        falling edge (49.2 ns), after p2 and pc fall.
      - ``tests/test_logic_cosim.py`` checks that every control moves between the fall of p2 and
        the rise of p1.
+
+Third round: the drawn core, the model and the CPU budget
+---------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Each stage transient took 24 to 32 minutes, so four corners cost 190 to 256 CPU minutes
+       before extraction and the model, and a fault aimed at a stage figure would rerun all four.
+     - serious
+     - The budget is 40 CPU minutes a corner for the stage and 200 for every bench. The two stage
+       runs start together, the stage deck uses a relative tolerance of 3e-4 (26% fewer
+       iterations, figures unchanged at tt), and every fault aims at a short bench.
+     - The stage bench prints its CPU minutes at every corner, and the design notes record every
+       bench's CPU minutes from the CI run.
+   * - T2
+     - Unit errors written as 50 fF x (1 + e_k) erased the capacitor corner of the sampling units
+       and left it on the feedback units, so alpha fell to about 1.25 at ss_hot.
+     - serious
+     - The stage bench reads the value of every kit MIM element on each unit's bottom-plate nets
+       and scales it by (1 + e_k) with ``alter``, on the schematic and the extracted core alike.
+     - The stage bench prints alpha for both runs at every corner.
+   * - T3
+     - Each side calibrated its own codes, so a model with alpha 10% off still matched the
+       transistors within 0.05 LSB.
+     - serious
+     - model_lsb reconstructs both sides with the transistors' calibration, with the model's
+       noise off.
+     - Not built yet (the real-number model is listed in signoff/pending).
+   * - T4
+     - The noise bench named a device inside the core, which the flat extracted netlist renames,
+       so the noise row would fail on the drawn core.
+     - serious
+     - The noise bench reads only the total output noise. A short deck on the opamp cell checks
+       that res_high_po makes noise.
+     - The noise bench on the extracted core at tt and ss_hot, and the opamp_noise bench.
+   * - T5
+     - The gate line sits 2.8 to 2.9 V above the bulk of every sampling switch in the track
+       phase, against a rule written for any two terminals, and the gate-line cascode saw 2.06 to
+       2.19 V at the fall of p1.
+     - serious
+     - The 1.98 V rule applies to gate-source, gate-drain and drain-source. The bootstrap was
+       mended so every device stays within it.
+     - The bootsw bench (project row bootsw_voltage) at every corner.
