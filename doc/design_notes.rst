@@ -41,6 +41,40 @@ No place to break the loop
    from the outputs that carry C_F. The mdac level joins them, and the loop bench puts its
    zero-valued probe there.
 
+Drawn MDAC core
+---------------
+
+Dummy column on the axis
+   LVS reported bp11p to bp16p shorted to the n side, because the dummy ring's loop also ran over
+   the inner column of the array. Dummies now sit on the outer ring alone.
+
+outp shorted to outn
+   Magic's nfet generator at l = 0.15 with nf = 2 alternates the gate contacts top and bottom even
+   with ``botc 0``, and the gate bar joined them across the drain. The output-short nfet is drawn
+   as one 6 um finger of the same size.
+
+First DRC run with ten rule failures
+   MIM bottom plates need 1.2 um between them (capm.2b), a MIM needs 1.34 um to unrelated metal 3
+   (capm.11), and some metal 3 and metal 5 corners were too narrow. The array uses a 10 x 6.5 um
+   pitch, a wider gap on the axis, and square-ended wires.
+
+Off-grid vias
+   The resistor pad centres fell off the 5 nm grid (x.1b). The script snaps every coordinate.
+
+Reference resistor in three pieces
+   Three 22 um pieces passed LVS, but the kit model adds an end resistance to each piece, about 3%
+   more in all. The reference is one 66 um device standing beside the rows.
+
+Opamp fault no longer reached the stage
+   The planted fault that drew the tail as a 1:1 mirror patched cells/opamp.sp, which the
+   extracted core no longer uses, so settle at tt stayed at 0.019 mV with it applied. The fault
+   now patches the layout's device list (one finger instead of four) and gives 2.39 mV at tt.
+
+Extraction at ss_hot
+   The extracted core settles to 0.357 mV at ss_hot against 0.204 mV for the schematic, with
+   635 fF of wiring in all (about 103 fF on each summing node). The other corners stay below
+   0.14 mV (``signoff run signoff/mdac_core.toml``).
+
 Sub-ADC and ladder
 ------------------
 
