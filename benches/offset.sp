@@ -1,29 +1,5 @@
 * lynstage comparator offset
 
-* bootstrapped gate line, a stand-in for the front switch's own
-.subckt gate_boost bus gate p1 vdd vss
-
-* invert p1
-xip p1b p1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xin p1b p1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* charge the boost capacitor to vdd while p1 is low
-xcb ctop cbot sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xpre ctop gate vdd ctop sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbot cbot p1b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* lift the gate to bus + vdd during p1
-xtop gate ctrl ctop ctop sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xoff ctrl gate ctop ctop sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xon ctrl p1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfol cbot gate bus vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* discharge the gate after p1
-xcas gate vdd gm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdis gm p1b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cwire_gate gate vss 10f
-.ends gate_boost
-
 * decision load, one logic input
 .subckt logic_load in vdd vss
 xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -52,16 +28,24 @@ vpr pr_src 0 pulse(0 {vdd} 49.25n 100p 100p 1.3n 50n)
 rpr pr_src pr 50
 
 * differential input around vcm
-vinp busp_src 0 {vcm+vin/2}
-rinp busp_src busp 50
-vinn busn_src 0 {vcm-vin/2}
-rinn busn_src busn 50
+vinp inp_src 0 {vcm+vin/2}
+rinp inp_src inp 50
+vinn inn_src 0 {vcm-vin/2}
+rinn inn_src inn 50
+vcal cal_src 0 0
+rcal cal_src cal 50
+
+* front switches and gate lines
+xbootp inp busp gatep p1 cal vdd 0 bootsw
+xbootn inn busn gaten p1 cal vdd 0 bootsw
 cwire_busp busp 0 20f
 cwire_busn busn 0 20f
 
-* gate lines
-xgatep busp gatep p1 vdd 0 gate_boost
-xgaten busn gaten p1 vdd 0 gate_boost
+* other sampling networks on the gate lines and the bus, 16 MDAC units and 14 comparators a side
+xunitp platep gatep busp 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=30
+xcunitp platep vcm sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=30
+xunitn platen gaten busn 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=30
+xcunitn platen vcm sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=30
 
 * ladder, mux off
 xladder ladp ladn tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
