@@ -53,6 +53,8 @@ xload outp outn p1 p2 vdd 0 next_stage
 
 .control
 set num_threads=1
+
+* keep the plates of every sampling network
 save v(xstage.xmdac.sump) v(xstage.xmdac.sumn) v(xstage.xmdac.bp1p) v(xstage.xmdac.bp1n)
 save v(xstage.xsub.xc1.topp) v(xstage.xsub.xc1.topn) v(xstage.xsub.xc1.botp) v(xstage.xsub.xc1.botn)
 save v(xstage.xsub.xc2.topp) v(xstage.xsub.xc2.topn) v(xstage.xsub.xc2.botp) v(xstage.xsub.xc2.botn)
@@ -69,6 +71,8 @@ save v(xstage.xsub.xc12.topp) v(xstage.xsub.xc12.topn) v(xstage.xsub.xc12.botp) 
 save v(xstage.xsub.xc13.topp) v(xstage.xsub.xc13.topn) v(xstage.xsub.xc13.botp) v(xstage.xsub.xc13.botn)
 save v(xstage.xsub.xc14.topp) v(xstage.xsub.xc14.topn) v(xstage.xsub.xc14.botp) v(xstage.xsub.xc14.botn)
 save v(xstage.xsub.xc15.topp) v(xstage.xsub.xc15.topn) v(xstage.xsub.xc15.botp) v(xstage.xsub.xc15.botn)
+
+* run to the fall of p1 in the third period
 tran 0.5n 122.6n
 
 * take the nominal sampling instants, the input there and its slope
