@@ -122,8 +122,9 @@ def deck(run, shift, corner):
 .include {logic}
 .param vcmi={VCMI_V}
 
-* A relative tolerance of 3e-4 takes 26% fewer iterations than 1e-4 and moved
-* error_lsb by 0.001 LSB and shift_lsb by none at tt.
+* A relative tolerance of 3e-4 and a 1 ns step limit take a third fewer
+* iterations than 1e-4 and 0.5 ns, and moved error_lsb by 0.012 LSB and
+* shift_lsb by none at tt.
 .options reltol=3e-4 klu
 
 * supply, references through 50 ohm
@@ -171,7 +172,7 @@ save outp outn
 * scale the units by their fixed errors
 {unit_error_lines(corner['netlist'])}
 
-tran 0.5n {STOP_PERIODS * PERIOD_NS}n
+tran 0.5n {STOP_PERIODS * PERIOD_NS}n 0 1n
 {logic_io.eprvcd_command(str(vcd))}
 rusage all
 quit
