@@ -3,22 +3,24 @@
 + sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 calp caln vdd vss
 
 * resistor string, tap0 = ladn, tap16 = ladp
-xr1 ladn tap1 vss sky130_fd_pr__res_high_po w=2.85 l=3.13  $ 500 ohm, 115 head + 385 body
-xr2 tap1 tap2 vss sky130_fd_pr__res_high_po w=2.85 l=3.13  $ 500 ohm, 115 head + 385 body
-xr3 tap2 tap3 vss sky130_fd_pr__res_high_po w=2.85 l=3.13  $ 500 ohm, 115 head + 385 body
-xr4 tap3 tap4 vss sky130_fd_pr__res_high_po w=2.85 l=3.13  $ 500 ohm, 115 head + 385 body
-xr5 tap4 tap5 vss sky130_fd_pr__res_high_po w=2.85 l=3.13  $ 500 ohm, 115 head + 385 body
-xr6 tap5 tap6 vss sky130_fd_pr__res_high_po w=2.85 l=3.13  $ 500 ohm, 115 head + 385 body
-xr7 tap6 tap7 vss sky130_fd_pr__res_high_po w=2.85 l=3.13  $ 500 ohm, 115 head + 385 body
-xr8 tap7 tap8 vss sky130_fd_pr__res_high_po w=2.85 l=3.13  $ 500 ohm, 115 head + 385 body
-xr9 tap8 tap9 vss sky130_fd_pr__res_high_po w=2.85 l=3.13  $ 500 ohm, 115 head + 385 body
-xr10 tap9 tap10 vss sky130_fd_pr__res_high_po w=2.85 l=3.13  $ 500 ohm, 115 head + 385 body
-xr11 tap10 tap11 vss sky130_fd_pr__res_high_po w=2.85 l=3.13  $ 500 ohm, 115 head + 385 body
-xr12 tap11 tap12 vss sky130_fd_pr__res_high_po w=2.85 l=3.13  $ 500 ohm, 115 head + 385 body
-xr13 tap12 tap13 vss sky130_fd_pr__res_high_po w=2.85 l=3.13  $ 500 ohm, 115 head + 385 body
-xr14 tap13 tap14 vss sky130_fd_pr__res_high_po w=2.85 l=3.13  $ 500 ohm, 115 head + 385 body
-xr15 tap14 tap15 vss sky130_fd_pr__res_high_po w=2.85 l=3.13  $ 500 ohm, 115 head + 385 body
-xr16 tap15 ladp vss sky130_fd_pr__res_high_po w=2.85 l=3.13  $ 500 ohm, 115 head + 385 body
+* A 500 ohm string left the bus 0.56 mV short of a new tap one period after
+* each calibration step at ss_hot, which biased every jump by about 7 codes.
+xr1 ladn tap1 vss sky130_fd_pr__res_high_po w=5.73 l=3.13  $ 250 ohm, so the bus settles between calibration steps
+xr2 tap1 tap2 vss sky130_fd_pr__res_high_po w=5.73 l=3.13
+xr3 tap2 tap3 vss sky130_fd_pr__res_high_po w=5.73 l=3.13
+xr4 tap3 tap4 vss sky130_fd_pr__res_high_po w=5.73 l=3.13
+xr5 tap4 tap5 vss sky130_fd_pr__res_high_po w=5.73 l=3.13
+xr6 tap5 tap6 vss sky130_fd_pr__res_high_po w=5.73 l=3.13
+xr7 tap6 tap7 vss sky130_fd_pr__res_high_po w=5.73 l=3.13
+xr8 tap7 tap8 vss sky130_fd_pr__res_high_po w=5.73 l=3.13
+xr9 tap8 tap9 vss sky130_fd_pr__res_high_po w=5.73 l=3.13
+xr10 tap9 tap10 vss sky130_fd_pr__res_high_po w=5.73 l=3.13
+xr11 tap10 tap11 vss sky130_fd_pr__res_high_po w=5.73 l=3.13
+xr12 tap11 tap12 vss sky130_fd_pr__res_high_po w=5.73 l=3.13
+xr13 tap12 tap13 vss sky130_fd_pr__res_high_po w=5.73 l=3.13
+xr14 tap13 tap14 vss sky130_fd_pr__res_high_po w=5.73 l=3.13
+xr15 tap14 tap15 vss sky130_fd_pr__res_high_po w=5.73 l=3.13
+xr16 tap15 ladp vss sky130_fd_pr__res_high_po w=5.73 l=3.13
 
 * calibration mux, tap i to calp and tap 16-i to caln
 * Native devices are used because an lvt pair has less than 0.15 V of overdrive
