@@ -39,7 +39,8 @@ def env(name):
 
 def unit_capacitors(netlist):
     """Kit MIM instances of mdac_core on each unit's bottom-plate nets, by unit."""
-    text = Path(netlist).read_text().replace("\n+", " ")
+    lines = [line.split("$")[0] for line in Path(netlist).read_text().splitlines()]
+    text = "\n".join(lines).replace("\n+", " ")
     body = None
     for line in text.splitlines():
         words = line.split()

@@ -32,9 +32,17 @@ One shared bootstrap capacitor overstressed a pfet
    bootsw has a 1 pF capacitor for the gate line and a separate 250 fF capacitor that drives the
    front switch only while p1 is high and cal is low.
 
-Bootstrap cascode overshoot (open)
-   At the fall of p1 the gate-line cascode sees 2.06 to 2.19 V drain to source for under 0.2 ns.
-   The static level stays at or below 1.7 V. This is open for the drawn design.
+Bootstrap devices above 1.98 V
+   The bootsw bench found three causes. The gate-line cascode reached 2.19 V drain to source
+   because gx1 fell faster than the gate line. The long-channel delay inverters kicked their
+   outputs 0.26 to 0.36 V past the rails. At the rise of p1 the boost plate dipped to -0.27 V
+   while xma1 was still on, so xma1 saw 2.31 V gate to drain at ff_cold. The cascodes were
+   widened (xmcas1 4 to 16 um, xmcas2 2 to 6 um), the delay inverters are minimum length with a
+   33 fF MIM load to keep their delay, xma1 and xma2 were widened to 10 and 4 um, and the p1b
+   pull-up of the enable NOR moved to the supply side. The worst device now sees 1.88 V (tt),
+   1.89 V (ss_hot), 1.93 V (ss_cold) and 1.97 V (ff_cold) (``signoff sim signoff/lynstage.toml
+   bootsw --corner X``, schematic). At ff_cold the 1.9 V supply leaves only 80 mV for ordinary
+   logic overshoot, so the margin there is 8 mV.
 
 No place to break the loop
    The opamp sits inside mdac_core, so the core brings the opamp outputs (ampp, ampn) out apart
@@ -102,8 +110,8 @@ Taps not settled when the latch fired
 Smaller comparator fixes
    The latch took 0.84 ns at 100 mV and was resized. Force devices on the internal nodes lost to a
    full-scale input at the ss corners and moved to the latch outputs. ``d`` took about 1 ns to
-   clear after pc fell, so the reset pfets were widened (about 0.33 ns at tt). Buffering p1e moved
-   the sampling instant by 190 ps, so the comparators take p1e unbuffered.
+   clear after pc fell, so the reset pfets were widened (about 0.33 ns at tt). The top-plate reset
+   takes p1e directly on its native devices and through one local inverter on its pfet.
 
 Comparators need no pr short
    The comparators' bottom plates go back to their own taps after every sample and stay there
@@ -111,19 +119,35 @@ Comparators need no pr short
    comparator therefore leaves its pr port unused, unlike the MDAC, whose unit j + 1 would carry
    the last decision.
 
-Sampling lag not matched (open)
-   A comparator's top plate tracks through its 7 kohm reset switch, so it samples about 0.52 ns
-   (tt) to 0.63 ns (ss_cold) before p1e falls. The MDAC's summing node tracks through about
-   1 kohm on 1.5 pF and lags differently. The static levels of the stage bench do not see this, but
-   a full-scale 9.7 MHz input would turn a skew of 0.5 ns into about 25 mV of decision error. The
-   skew bench and the matching are open and listed in signoff/pending.
+Sampling skew had the opposite sign
+   The plan had the comparators sampling about 0.5 ns before the MDAC. The skew bench showed the
+   reverse. The MDAC's summing nodes follow the bus through about 1 kohm on 1.4 pF and hold the
+   input 1.0 to 2.3 ns before p1e falls, while a comparator's 7 kohm reset on 71 fF lagged only
+   0.5 to 1.2 ns, so the comparators sampled 0.45 to 1.3 ns late (+891 ps at tt, +1305 ps at
+   ss_cold). Each top plate now resets through an lvt pfet with its body on the plate, in
+   parallel with a chain of three native nfets. Neither device alone tracks the MDAC's lvt reset
+   over the corners, so the two were tuned together.
 
-Ladder shift at ss_hot (open)
-   In the first CI run the shifted stage run at ss_hot moved the reconstructed levels by up to
-   0.3125 LSB (5 digitizer codes) against 0.3 LSB, while tt moved by at most 0.06 LSB. The
-   largest moves are at the levels that change region, whose residue then sits near 90 mV, and
-   they grow from -687.5 mV to -387.5 mV at the input. The jumps of the two calibrations agree
-   within one code. The cause is not analysed yet, and the row stays in signoff/pending.
+Ladder shift at ss_hot
+   The first CI run missed ladder_shift at ss_hot with 0.3125 LSB, and the first run on the
+   extracted core with 0.375 LSB (``signoff sim signoff/lynstage.toml stage --corner ss_hot``).
+   Only the levels that change region moved, by +2 to +5 corrected codes in regions 2 to 5 and
+   -3 to -6 in regions 11 to 14, so the calibrated jumps differed from the real ones. At level 16
+   the real jump was 1455 digitizer codes against a calibrated J_4 of 1448. The raw codes of
+   that calibration step were A 773, B -667, B -664, A 792, so the first conversion of the step
+   read 19 codes low. A transient of the stage without logic at ss_hot, with the calibration
+   controls driven step by step, showed why. When sel moves to the next tap, the bus settles
+   through the ladder and the mux onto about 2.7 pF and is still 0.56 mV short at the first
+   sampling instant, 0.09 mV at the second and none at the third. A B B A cancels a linear
+   drift but only half of a step that decays within one conversion, so each jump read about
+   0.56 mV x alpha / 2 low at ss_hot, and the levels that change region show it directly.
+
+   Three changes were tried on that transient. Shorting busp to busn in pr (40 and 80 um lvt
+   pairs) left the first-sample error at 0.56 mV, because the taps themselves, not the bus's
+   last value, carry the disturbance. A longer print step (0.5 ns against 0.05 ns) changed no
+   residue by more than 0.01 mV. A ladder of 250 ohm segments (w = 5.73 um instead of 2.85 um)
+   cut the first-sample error to 0.09 mV and the error of the calibrated jump from 0.56 to
+   0.13 mV, for 0.08 mW more reference power. The ladder now uses it.
 
 Logic
 -----
@@ -146,6 +170,24 @@ vlnggen took Verilator flags as its own
 Command decks ran on two threads
    The stage deck first ran without ``set num_threads=1`` and took two cores. The stage bench's
    deck now sets it, because signoff reserves one core for a command bench.
+
+Benches
+-------
+
+Three benches built the same parts
+   hd3, settle and noise each built the comparators' bus load, four decks repeated the region-8
+   decision drives, and three copied the next-stage load. These are now benches/bus_load.sp,
+   benches/region8.sp and benches/next_stage.sp. The next-stage load had grown to 14.14 um
+   capacitors (about 409 fF) in its own file, and now uses the 400 fF of the copies. settle,
+   loop and noise gave the same figures at tt before and after. hd3 moved from -80.57 to
+   -80.14 dBc, which is solver noise at a third harmonic of about 10 uV: both decks give -80.34
+   and -80.35 dBc with a relative tolerance of 1e-5.
+
+Noise bench named a core device
+   The noise bench read the load resistors' noise through the device name xcore.xamp.xrlp, which
+   the flat extracted core renames. It now reads only the total output noise. A short deck on the
+   opamp alone (opamp_noise) checks that the poly loads make noise, 5.0 to 5.7% of the output
+   noise power over the corners, with a project row of at least 2%.
 
 Simulation
 ----------
@@ -174,6 +216,24 @@ Time step capped by the print step
    ``tran 50p`` capped every step at 50 ps, and the power bench took 16 minutes for 18 periods.
    The transient decks use a 0.5 ns print step and the KLU solver, which gives about 11 s a
    period for the whole stage at tt on one thread.
+
+Stage CPU time
+   Each stage run took 24 to 32 CPU minutes, so a corner cost 48 to 64 against a budget of 40.
+   ``rusage all`` on the stage deck at tt showed 489 accepted and 88 rejected time points a
+   period at 3.8 iterations each, and 75% of the time in device loading. A relative tolerance of
+   3e-4 cut the iterations by 26% (241,059 to 179,382), and a step limit of 1 ns, raised from
+   the 0.5 ns print step, cut them by 8% more (164,084). At tt these moved error_lsb from 0.0635
+   to 0.0752 LSB and shift_lsb not at all, within the 0.02 LSB allowed for a solver setting. A
+   step limit of 2 ns moved single residues by up to 0.09 mV and was not taken, nor was gear
+   integration, which took more time points. The two runs start together as two processes.
+
+Unit errors set with alter
+   The first cut scaled the drawn size of each unit by (1 + e_k), which erased the capacitor
+   corner of the sampling units. The stage bench now reads each kit MIM element on a unit's
+   bottom-plate nets from the netlist it is given, schematic or extracted, and scales the value
+   that ngspice has for that corner by (1 + e_k) with ``alter``. The extracted core has one MIM a
+   unit side, named by Magic (for example x70 on sump and bp1p), so the bench finds the units by
+   their nets, and it leaves the wiring capacitors on those nets alone.
 
 meas lines read as figures
    Every ``meas`` prints ``name = value``, which signoff reads as a figure. The benches echo only
