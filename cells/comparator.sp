@@ -9,20 +9,23 @@ xcn topn botn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85  $ 50 fF, as an mdac unit
 
 * reset the top plates to vcm until p1e falls
 * The reset is slow on purpose. The MDAC's summing nodes follow the bus through about 1 kohm on
-* 1.4 pF and hold the input of 1.0 to 2.3 ns before p1e falls, so the top plates must lag the
-* bus as much (about 18 kohm at tt). The lvt pfet with its body on the plate tracks the MDAC's
+* 1.5 pF and hold the input of 1.0 to 2.6 ns before p1e falls, so the top plates must lag the
+* bus as much (about 19 kohm at tt). The lvt pfet with its body on the plate tracks the MDAC's
 * reset at the slow corners and the native chain at the fast one. Off, every gate sits at least
 * 0.5 V beyond its source.
-xrsn p1eb p1e vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum logic
-xrsp p1eb p1e vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ 2x nmos
-xrtp1 topp p1e rtp1 vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ chain of three, 33 kohm at tt
-xrtp2 rtp1 p1e rtp2 vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.6 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* The long inverter sets when the pfet releases against the chain. Against a minimum inverter it
+* moves the sampling instant about 35 ps earlier at tt and 10 ps later at ff_cold, a spread that
+* the resistances alone cannot correct.
+xrsn p1eb p1e vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.65 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ sets the pfet release, see above
+xrsp p1eb p1e vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.65 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ sets the pfet release, see above
+xrtp1 topp p1e rtp1 vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.87 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ chain of three, 30 kohm at tt
+xrtp2 rtp1 p1e rtp2 vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xrtp3 rtp2 p1e vcm vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xrtn1 topn p1e rtn1 vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ chain of three, 33 kohm at tt
-xrtn2 rtn1 p1e rtn2 vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.6 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrtn1 topn p1e rtn1 vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.87 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ chain of three, 30 kohm at tt
+xrtn2 rtn1 p1e rtn2 vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xrtn3 rtn2 p1e vcm vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xrpp topp p1eb vcm topp sky130_fd_pr__pfet_01v8_lvt w=0.45 l=0.485 ad=0.131 as=0.131 pd=1.48 ps=1.48  $ 41 kohm at tt, 0.33 V of overdrive at ss_cold with no body effect
-xrpn topn p1eb vcm topn sky130_fd_pr__pfet_01v8_lvt w=0.45 l=0.485 ad=0.131 as=0.131 pd=1.48 ps=1.48  $ 41 kohm at tt, 0.33 V of overdrive at ss_cold with no body effect
+xrpp topp p1eb vcm topp sky130_fd_pr__pfet_01v8_lvt w=0.45 l=0.6 ad=0.131 as=0.131 pd=1.48 ps=1.48  $ 51 kohm at tt, 0.33 V of overdrive at ss_cold with no body effect
+xrpn topn p1eb vcm topn sky130_fd_pr__pfet_01v8_lvt w=0.45 l=0.6 ad=0.131 as=0.131 pd=1.48 ps=1.48  $ 51 kohm at tt, 0.33 V of overdrive at ss_cold with no body effect
 
 * move the bottom plates to the taps while p1 is low
 * pr is not used. The bottom plates stay on their own taps from the end of p1 to the
