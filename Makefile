@@ -35,7 +35,7 @@ layout-png: layout
 # summary fails when a run could not finish or a row is missed.
 CROSSINGS := signoff/crossings/crossings.toml
 CROSSING_CORNERS := slow_cold fast_hot_low ss_passives_low ff_passives_high
-CROSSING_BENCHES := settle loop hd3 offset ladder_ron
+CROSSING_BENCHES := bootsw settle loop hd3 offset ladder_ron
 CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),crossing.$(corner).$(bench)))
 
 crossings: $(CROSSING_RUNS)

@@ -31,28 +31,15 @@ def wire(name, x1, y1, x2, y2, width):
     rect(name, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
 
 
-def via1(x, y):
-    square("via1", x, y, 0.15)
-    square("m1", x, y, 0.32)
-    square("m2", x, y, 0.32)
+# cut size and landing size of each via level
+VIAS = {1: (0.15, 0.32), 2: (0.2, 0.4), 3: (0.2, 0.4), 4: (0.8, 1.6)}
 
 
-def via2(x, y):
-    square("via2", x, y, 0.2)
-    square("m2", x, y, 0.4)
-    square("m3", x, y, 0.4)
-
-
-def via3(x, y):
-    square("via3", x, y, 0.2)
-    square("m3", x, y, 0.4)
-    square("m4", x, y, 0.4)
-
-
-def via4(x, y):
-    square("via4", x, y, 0.8)
-    square("m4", x, y, 1.6)
-    square("m5", x, y, 1.6)
+def via(level, x, y):
+    cut, land = VIAS[level]
+    square(f"via{level}", x, y, cut)
+    square(f"m{level}", x, y, land)
+    square(f"m{level + 1}", x, y, land)
 
 
 def label(metal, x, y, net):
@@ -107,7 +94,7 @@ for side, suffix in ((-1, "p"), (1, "n")):
         x = column_x(side, column) - side * TRACKS[row]
         y = row * PITCH_Y
         rect("m3", column_x(side, column) - side * 3.0, y - 0.2, x + side * 0.2, y + 0.2)
-        via2(x, y)
+        via(2, x, y)
         wire("m2", x, y, x, TOP_EDGE - 0.14, 0.28)
         label("m2", x, TOP_EDGE - 0.2, f"bp{number}{suffix}")
 
@@ -120,9 +107,9 @@ for side in (-1, 1):
             rect("m3", x0 - side * 2.9, row * PITCH_Y, x0 - side * 3.35, (row + 1) * PITCH_Y)
         x = x0 - side * TRACKS[EXIT_TRACK]
         rect("m3", x0 - side * 3.0, PITCH_Y - 0.2, x + side * 0.2, PITCH_Y + 0.2)
-        via2(x, PITCH_Y)
+        via(2, x, PITCH_Y)
         wire("m2", x, PITCH_Y, x, COLLECT_Y, 0.28)
-        via2(x, COLLECT_Y)
+        via(2, x, COLLECT_Y)
     for row in (2, 3):
         rect("m3", column_x(side, 1) - side * 3.0, row * PITCH_Y - 0.3, column_x(side, 2) + side * 3.0,
              row * PITCH_Y + 0.3)
@@ -136,13 +123,13 @@ for side in (-1, 1):
     for column in range(4):
         x = at(side, column, -0.73)
         rect("m4", x - 1.75, 0, x + 1.75, 5 * PITCH_Y)
-        via4(x, 0)
+        via(4, x, 0)
         wire("m5", x, 0, x, -PITCH_Y, 1.6)
     wire("m5", at(side, 0, -0.73), -PITCH_Y, side * SUM_X, -PITCH_Y, 1.6)
     wire("m5", side * SUM_X, -PITCH_Y, side * SUM_X, DROP_Y, 1.6)
-    via4(side * SUM_X, DROP_Y)
+    via(4, side * SUM_X, DROP_Y)
     wire("m4", side * SUM_X, DROP_Y, side * SUM_X, DROP_Y - 1.5, 1.2)
-    via3(side * SUM_X, DROP_Y - 1.5)
+    via(3, side * SUM_X, DROP_Y - 1.5)
 
 # amplifier, switches and clock buffers in rows below the array
 SPINES = {"sump": -SUM_X, "sumn": SUM_X, "outp": -(AXIS_GAP + 1.5 * PITCH_X - TRACKS[EXIT_TRACK]),
@@ -191,7 +178,7 @@ def drop(box, y, upward=False, width=None):
     x = box.center().x
     x1, x2 = (x - width / 2, x + width / 2) if width else (box.left, box.right)
     rect("m1", x1, box.top if upward else box.bottom, x2, y)
-    via1(x, y)
+    via(1, x, y)
     return x
 
 
@@ -220,7 +207,7 @@ for above, below, devices in ROWS:
         y = (up if direction == "up" else down)[net]
         if net in SPINES:
             xs = xs + [SPINES[net]]
-            via2(SPINES[net], y)
+            via(2, SPINES[net], y)
             spine_ends.setdefault(net, []).append(y)
         rect("m2", min(xs) - 0.16, y - 0.16, max(xs) + 0.16, y + 0.16)
         bus_start[net] = (min(xs), y)
@@ -231,13 +218,13 @@ for cell, x, upper_net, lower_net in RESISTORS:
     boxes = place(cell, x, round(centers[2], 1))
     for box, net in zip(sorted(boxes, key=lambda box: -box.top), (upper_net, lower_net)):
         y = round(box.center().y, 2)
-        via1(x, y + 0.6)
+        via(1, x, y + 0.6)
         wire("m2", x, y + 0.6, x, y, 0.4)
-        via2(x, y)
+        via(2, x, y)
         wire("m3", x, y, x, y - 0.6, 0.4)
-        via3(x, y - 0.6)
+        via(3, x, y - 0.6)
         wire("m4", x, y - 0.6, SPINES[net], y - 0.6, 0.6)
-        via3(SPINES[net], y - 0.6)
+        via(3, SPINES[net], y - 0.6)
         spine_ends[net].append(y - 0.6)
 
 # noise-limiting capacitors beside the last rows, their plates crossed between the outputs
@@ -247,11 +234,11 @@ for side, top_net, bottom_net, low in ((-1, "outp", "outn", cap_y - 8.2), (1, "o
     x = side * CAP_X
     place("cbw", x, cap_y, mirror=side < 0)
     wire("m4", x - side * 6.9, cap_y, SPINES[top_net], cap_y, 0.6)
-    via3(SPINES[top_net], cap_y)
+    via(3, SPINES[top_net], cap_y)
     strip = x + side * 7.21
     wire("m4", strip, cap_y - 6.6, strip, low, 0.4)
     wire("m4", strip, low, SPINES[bottom_net], low, 0.4)
-    via3(SPINES[bottom_net], low)
+    via(3, SPINES[bottom_net], low)
     spine_ends[top_net].append(cap_y)
     spine_ends[bottom_net].append(low)
 
