@@ -58,12 +58,16 @@ xmdac busp busn gatep gaten d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 * next stage, 400 fF a side, joined in p2 and emptied in p1
 xload outp outn p1 p2 vdd 0 next_stage
 
+* A relative tolerance of 3e-4 and a 1 ns step limit moved hd3 by at most
+* 0.4 dB at tt and ss_hot, within the bench's own solver noise.
+.options reltol=3e-4
+
 .control
 set num_threads=1
 save outp outn
 
 * two settling conversions, then 64 strobes at 48.5 ns of each period
-tran 0.5n 3298.6n
+tran 0.5n 3298.6n 0 1n
 let vres = v(outp) - v(outn)
 linearize vres
 set strobe_plot = $curplot

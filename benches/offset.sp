@@ -67,7 +67,7 @@ while step < 10
   let mid = (lo + hi) / 2
   alterparam vin = $&mid
   reset
-  tran 0.1n 90n
+  tran 0.5n 90n
   let last = length(time) - 1
   if v(d)[last] > v(db)[last]
     let hi = mid

@@ -4,7 +4,7 @@
 .include $ROOT/cells/stage.sp
 .include $ROOT/benches/next_stage.sp
 .param vcmi=1.1
-.options klu
+.options klu reltol=3e-4
 
 * supplies and references
 vvdd vdd 0 {vdd}
@@ -47,7 +47,7 @@ xload outp outn p1 p2 vdd 0 next_stage
 .control
 save vdd vrefp vrefn vcm vcmi ladp_src ladn_src vvdd#branch vvrefp#branch vvrefn#branch vvcm#branch vvcmi#branch vladp#branch vladn#branch
 set num_threads=1
-tran 0.5n 900n
+tran 0.5n 900n 0 1n
 let ptot = -(v(vdd)*vvdd#branch + v(vrefp)*vvrefp#branch + v(vrefn)*vvrefn#branch + v(vcm)*vvcm#branch + v(vcmi)*vvcmi#branch + v(ladp_src)*vladp#branch + v(ladn_src)*vladn#branch)
 meas tran pmean avg ptot from=100n to=900n
 let total = pmean*1e3

@@ -125,8 +125,9 @@ def deck(run, shift, corner):
 
 * A relative tolerance of 3e-4 and a 1 ns step limit take a third fewer
 * iterations than 1e-4 and 0.5 ns, and moved error_lsb by 0.012 LSB and
-* shift_lsb by none at tt.
-.options reltol=3e-4 klu
+* shift_lsb by none at tt. An absolute current tolerance of 0.1 nA saves a
+* few percent more and moved no residue by more than 1 uV.
+.options reltol=3e-4 abstol=1e-10 klu
 
 * supply, references through 50 ohm
 vvdd vdd 0 {vdd}
