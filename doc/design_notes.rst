@@ -142,12 +142,96 @@ Ladder shift at ss_hot
    drift but only half of a step that decays within one conversion, so each jump read about
    0.56 mV x alpha / 2 low at ss_hot, and the levels that change region show it directly.
 
-   Three changes were tried on that transient. Shorting busp to busn in pr (40 and 80 um lvt
-   pairs) left the first-sample error at 0.56 mV, because the taps themselves, not the bus's
-   last value, carry the disturbance. A longer print step (0.5 ns against 0.05 ns) changed no
-   residue by more than 0.01 mV. A ladder of 250 ohm segments (w = 5.73 um instead of 2.85 um)
-   cut the first-sample error to 0.09 mV and the error of the calibrated jump from 0.56 to
-   0.13 mV, for 0.08 mW more reference power. The ladder now uses it.
+   The fix was tried on that transient first. Shorting busp to busn in pr (40 and 80 um lvt
+   pairs) left the first-sample error at 0.56 mV, because the taps themselves, not the bus's last
+   value, carry the disturbance. A ladder of 250 ohm segments cut it to 0.09 mV, but it raised
+   the ladder current, so the 50 ohm feeds pulled every threshold 2.4% inwards and only 4 levels
+   changed region in the shifted run at tt, below the 6 that the stage bench needs. A 410 ohm
+   string (w = 5.73 um, l = 5.8 um) behind a 30 um mux cut the first-sample error to 0.14 mV and
+   keeps 8 to 10 levels changing region. On the stage (``signoff sim signoff/lynstage.toml stage
+   --corner X``, extracted core) shift_lsb is 0.125 LSB at tt and ff_cold and 0.25 LSB at ss_hot,
+   against 0.375 LSB before. The ladder takes 0.08 mW more from the references.
+
+   The settle bench, run with the stage's own residues (+92 and -64 mV in regions 3, 8 and 13 at
+   ss_hot), shows at most 0.14 mV of settling error and no dependence on the region beyond
+   0.04 mV, so the residue amplifier was not the cause.
+
+Crossings
+---------
+
+Each block's shortest bench was run once at the crossings of the specification's ranges, with the
+MDAC core extracted and the other blocks as schematics, by ``make -j2 crossings``. Each cell is
+``signoff sim signoff/crossings/crossings.toml BENCH --corner CORNER --samples 0``. The
+crossings are slow_cold (ss, 1.7 V, -20 C, res and cap high), fast_hot_low (ff, 1.7 V, 85 C, res
+and cap low), and the passives against the transistors, ss_passives_low (ss, res and cap low)
+and ff_passives_high (ff, res and cap high). Both passive crossings run at 1.7 V and 85 C,
+because a sweep at 1.7 V over -20 and 85 C put the lowest loop gain, the longest settling and the
+highest switch resistances there. Every row was met, and no block stopped working.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Bench
+     - Figure (limit)
+     - slow_cold
+     - fast_hot_low
+     - ss_passives_low
+     - ff_passives_high
+   * - front switch
+     - bootsw
+     - vmax_v (at most 1.98 V)
+     - 1.93
+     - 1.77
+     - 1.82
+     - 1.77
+   * - residue amplifier
+     - settle
+     - error_mv (at most 1.5 mV)
+     - 0.133
+     - 0.00845
+     - 0.00939
+     - 0.296
+   * - residue amplifier
+     - settle
+     - ron_prshort_ohm (at most 10 kohm)
+     - 4192
+     - 1268
+     - 2668
+     - 1268
+   * - residue amplifier
+     - loop
+     - phase_margin_deg (at least 60)
+     - 114
+     - 119
+     - 120
+     - 116
+   * - residue amplifier
+     - hd3
+     - hd3_dbc (at most -56)
+     - -77.2
+     - -78.4
+     - -77.9
+     - -77.5
+   * - comparator
+     - offset
+     - trip point without mismatch (within 30 mV)
+     - -0.0625
+     - -0.0625
+     - -0.0625
+     - -0.0625
+   * - ladder
+     - ladder_ron
+     - ron_calmux_ohm (at most 1000)
+     - 73.0
+     - 87.3
+     - 106
+     - 87.7
+
+The comparator runs without mismatch there, so its figure only shows that it still decides at
+the middle tap (-0.06 mV is the bisection's step). The loop gain is lowest at fast_hot_low and
+ss_passives_low (2.19 and 2.13), where the settle residue gives alpha near 1.36, just above the
+1.35 that the calibration range allows.
 
 Logic
 -----

@@ -133,8 +133,9 @@ Third round: the drawn core, the model and the CPU budget
        before extraction and the model, and a fault aimed at a stage figure would rerun all four.
      - serious
      - The budget is 40 CPU minutes a corner for the stage and 200 for every bench. The two stage
-       runs start together, the stage deck uses a relative tolerance of 3e-4 (26% fewer
-       iterations, figures unchanged at tt), and every fault aims at a short bench.
+       runs start together, the stage deck uses a relative tolerance of 3e-4 and a 1 ns step limit
+       (a third fewer iterations, error_lsb moved by 0.012 LSB at tt), and every fault aims at a
+       short bench.
      - The stage bench prints its CPU minutes at every corner, and the design notes record every
        bench's CPU minutes from the CI run.
    * - T2
