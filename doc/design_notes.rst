@@ -126,7 +126,12 @@ Sampling skew had the opposite sign
    0.5 to 1.2 ns, so the comparators sampled 0.45 to 1.3 ns late (+891 ps at tt, +1305 ps at
    ss_cold). Each top plate now resets through an lvt pfet with its body on the plate, in
    parallel with a chain of three native nfets. Neither device alone tracks the MDAC's lvt reset
-   over the corners, so the two were tuned together.
+   over the corners, so the two were tuned together. The extracted core's summing nodes carry
+   about 103 fF of wiring each and track later, which moved the skew to +164 ps at tt and
+   +206 ps at ss_cold. A uniform change of the reset could not close a 283 ps spread over the
+   corners, so the inverter that drives the pfet was lengthened to 0.65 um, which sets when the
+   pfet lets go against the chain. The CI run gives +86, -62, 0 and -98 ps at tt, ss_hot, ss_cold
+   and ff_cold, so the margin at ff_cold is 2 ps. Drawing the comparator will move these again.
 
 Ladder shift at ss_hot
    The first CI run missed ladder_shift at ss_hot with 0.3125 LSB, and the first run on the
@@ -149,8 +154,9 @@ Ladder shift at ss_hot
    changed region in the shifted run at tt, below the 6 that the stage bench needs. A 410 ohm
    string (w = 5.73 um, l = 5.8 um) behind a 30 um mux cut the first-sample error to 0.14 mV and
    keeps 8 to 10 levels changing region. On the stage (``signoff sim signoff/lynstage.toml stage
-   --corner X``, extracted core) shift_lsb is 0.125 LSB at tt and ff_cold and 0.25 LSB at ss_hot,
-   against 0.375 LSB before. The ladder takes 0.08 mW more from the references.
+   --corner X`` and the CI run, extracted core) shift_lsb is 0.125 LSB at tt and ff_cold, 0.1875
+   LSB at ss_cold and 0.25 LSB at ss_hot, against 0.375 LSB before. The ladder draws about 120 uA instead of
+   98 uA, and the stage's power at tt went from 1.41 to 1.45 mW with the comparator changes.
 
    The settle bench, run with the stage's own residues (+92 and -64 mV in regions 3, 8 and 13 at
    ss_hot), shows at most 0.14 mV of settling error and no dependence on the region beyond
@@ -233,6 +239,70 @@ the middle tap (-0.06 mV is the bisection's step). The loop gain is lowest at fa
 ss_passives_low (2.19 and 2.13), where the settle residue gives alpha near 1.36, just above the
 1.35 that the calibration range allows.
 
+CPU minutes of the CI run
+-------------------------
+
+These are the CPU minutes of every ngspice run in the CI run of ``.ci/run`` on a clean clone of
+this revision (8 cores, both configurations, summed over corners and samples). They were read from
+the processes every second, so runs under a second show as under 0.1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Bench
+     - Runs
+     - CPU minutes
+   * - lynstage
+     - stage
+     - 4 corners, two transients each
+     - 163.0 (40.9 tt, 38.8 ss_hot, 41.3 ss_cold, 42.1 ff_cold)
+   * - lynstage
+     - hd3
+     - 4 corners
+     - 15.3
+   * - lynstage
+     - offset
+     - 30 seeded samples at tt
+     - 7.5
+   * - lynstage
+     - skew
+     - 4 corners
+     - 4.7
+   * - lynstage
+     - power
+     - tt
+     - 2.6
+   * - lynstage
+     - settle
+     - 4 corners
+     - 2.0
+   * - lynstage
+     - settle under the planted opamp fault
+     - 4 corners
+     - 1.6
+   * - lynstage
+     - bootsw
+     - 4 corners
+     - 0.2
+   * - lynstage
+     - loop, noise, ladder_ron, opamp_noise
+     - 4, 2, 4 and 4 corners
+     - under 0.1 each
+   * - mdac_core
+     - settle
+     - 4 corners
+     - 1.6
+   * - all
+     - every bench
+     -
+     - 198.5
+
+The whole of ``.ci/run``, with the build, the tests, DRC, LVS and extraction, took 200 CPU minutes
+and 28 minutes on 8 cores. The stage is over its 40 CPU minutes at three corners by up to 2.1
+minutes when eight runs share the machine. What was tried is in the note "Stage CPU time" above.
+A 2-core machine would need about 100 minutes for the whole run.
+
 Logic
 -----
 
@@ -309,7 +379,13 @@ Stage CPU time
    the 0.5 ns print step, cut them by 8% more (164,084). At tt these moved error_lsb from 0.0635
    to 0.0752 LSB and shift_lsb not at all, within the 0.02 LSB allowed for a solver setting. A
    step limit of 2 ns moved single residues by up to 0.09 mV and was not taken, nor was gear
-   integration, which took more time points. The two runs start together as two processes.
+   integration, which took more time points. An absolute current tolerance of 0.1 nA saved about
+   4% more and moved no residue by more than 1 uV in a 14-period trial (error_lsb and shift_lsb
+   at tt were unchanged in CI). The two runs start together as two processes. In the CI run the
+   stage took 38.8 to 42.1 CPU minutes a corner on the extracted core. hd3 (reltol 3e-4 and a 1 ns
+   step limit), offset (0.5 ns print step) and power got the same treatment, which cut them from
+   22.2, 14.2 and 3.8 to 15.3, 7.5 and 2.6 CPU minutes with figures within 0.4 dB, 0.02 mV and
+   0.1 uW.
 
 Unit errors set with alter
    The first cut scaled the drawn size of each unit by (1 + e_k), which erased the capacitor
