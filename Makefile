@@ -11,14 +11,14 @@ all: logic layout
 
 include Makefile.logic
 
-# stage at typical, schematic
-stage: logic
+# stage at typical, extracted core
+stage: logic layout
 	signoff sim $(CONFIG) stage --corner tt
 
 test: logic
 	$(PYTHON) -m pytest -v tests
 
-signoff: logic
+signoff: logic layout
 	signoff run $(CONFIG)
 
 # MDAC core layout, device cells from Magic, placed and wired by klayout.db

@@ -26,13 +26,13 @@ are schematics with estimated wire loads.
 
 ```
 make stage      # calibrates and converts 64 levels at typical, and prints error_lsb and shift_lsb
-make test       # builds the logic and the layout, and runs the tests
+make test       # builds the logic and runs the tests
 ```
 
-`make stage` runs `signoff sim signoff/lynstage.toml stage --corner tt`, two transients of the
-whole stage side by side, which take about 20 CPU minutes each. `make signoff` runs every check of
-the stage configuration at every corner, and `.ci/run` does the whole of CI, including
-`signoff run signoff/mdac_core.toml` on the drawn core. `make crossings` runs the short benches
+`make stage` builds the logic and the layout, then runs `signoff sim signoff/lynstage.toml stage
+--corner tt`, two transients of the whole stage side by side, which take about 20 CPU minutes
+each. `make signoff` runs every check of the stage configuration at every corner, and `.ci/run`
+does the whole of CI, including `signoff run signoff/mdac_core.toml` on the drawn core. `make crossings` runs the short benches
 once at the crossings of the specification's ranges, outside CI.
 
 You need these tools, which the machine image provides:
