@@ -299,7 +299,8 @@ the processes every second, so runs under a second show as under 0.1.
      - 198.5
 
 The whole of ``.ci/run``, with the build, the tests, DRC, LVS and extraction, took 200 CPU minutes
-and 28 minutes on 8 cores. The stage is over its 40 CPU minutes at three corners by up to 2.1
+and 28 minutes on 8 cores. A repeat run gave the same figures in 205 CPU minutes, so the total
+varies by a few percent with the load. The stage is over its 40 CPU minutes at three corners by up to 2.1
 minutes when eight runs share the machine. What was tried is in the note "Stage CPU time" above.
 A 2-core machine would need about 100 minutes for the whole run.
 

@@ -102,7 +102,7 @@ settle bench also simulates bootsw and mdac_switches, which stay schematics. The
 are caught in the same runs: `tests/faults/core_tail_unscaled.patch` (the opamp tail drawn as a
 1:1 mirror) by the settle bench, and `tests/faults/core_exit_track.patch` (feedback units led out
 on a track that sampling units use) by LVS. The whole of `.ci/run` took 28 minutes on 8 cores and
-200 CPU minutes in all (198.5 in the benches), which the design notes break down by bench.
+200 to 205 CPU minutes in all (198.5 in the benches), which the design notes break down by bench.
 
 ## Stage ports
 
