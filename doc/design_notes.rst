@@ -76,7 +76,8 @@ Reference resistor in three pieces
 Opamp fault no longer reached the stage
    The planted fault that drew the tail as a 1:1 mirror patched cells/opamp.sp, which the
    extracted core no longer uses, so settle at tt stayed at 0.019 mV with it applied. The fault
-   now patches the layout's device list (one finger instead of four) and gives 2.39 mV at tt.
+   now patches the layout's device list (one finger instead of four) and gives 2.39 mV at tt
+   (``signoff sim signoff/lynstage.toml settle --corner tt`` on a patched copy, extracted core).
 
 Extraction at ss_hot
    The extracted core settles to 0.357 mV at ss_hot against 0.204 mV for the schematic, with
@@ -124,7 +125,7 @@ Sampling skew had the opposite sign
    reverse. The MDAC's summing nodes follow the bus through about 1 kohm on 1.4 pF and hold the
    input 1.0 to 2.3 ns before p1e falls, while a comparator's 7 kohm reset on 71 fF lagged only
    0.5 to 1.2 ns, so the comparators sampled 0.45 to 1.3 ns late (+891 ps at tt, +1305 ps at
-   ss_cold). Each top plate now resets through an lvt pfet with its body on the plate, in
+   ss_cold, ``signoff sim signoff/lynstage.toml skew --corner X`` on the schematic core). Each top plate now resets through an lvt pfet with its body on the plate, in
    parallel with a chain of three native nfets. Neither device alone tracks the MDAC's lvt reset
    over the corners, so the two were tuned together. The extracted core's summing nodes carry
    about 103 fF of wiring each and track later, which moved the skew to +164 ps at tt and
@@ -334,7 +335,8 @@ Three benches built the same parts
    decision drives, and three copied the next-stage load. These are now benches/bus_load.sp,
    benches/region8.sp and benches/next_stage.sp. The next-stage load had grown to 14.14 um
    capacitors (about 409 fF) in its own file, and now uses the 400 fF of the copies. settle,
-   loop and noise gave the same figures at tt before and after. hd3 moved from -80.57 to
+   loop and noise gave the same figures at tt before and after (``signoff sim
+   signoff/lynstage.toml BENCH --corner tt``, schematic core). hd3 moved from -80.57 to
    -80.14 dBc, which is solver noise at a third harmonic of about 10 uV: both decks give -80.34
    and -80.35 dBc with a relative tolerance of 1e-5.
 
@@ -374,7 +376,8 @@ Time step capped by the print step
 
 Stage CPU time
    Each stage run took 24 to 32 CPU minutes, so a corner cost 48 to 64 against a budget of 40.
-   ``rusage all`` on the stage deck at tt showed 489 accepted and 88 rejected time points a
+   ``rusage all`` on the stage deck at tt (schematic core, the deck of ``signoff sim
+   signoff/lynstage.toml stage --corner tt`` run by ngspice for 14 periods) showed 489 accepted and 88 rejected time points a
    period at 3.8 iterations each, and 75% of the time in device loading. A relative tolerance of
    3e-4 cut the iterations by 26% (241,059 to 179,382), and a step limit of 1 ns, raised from
    the 0.5 ns print step, cut them by 8% more (164,084). At tt these moved error_lsb from 0.0635
