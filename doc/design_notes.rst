@@ -376,8 +376,8 @@ Time step capped by the print step
 
 Stage CPU time
    Each stage run took 24 to 32 CPU minutes, so a corner cost 48 to 64 against a budget of 40.
-   ``rusage all`` on the stage deck at tt (schematic core, the deck of ``signoff sim
-   signoff/lynstage.toml stage --corner tt`` run by ngspice for 14 periods) showed 489 accepted and 88 rejected time points a
+   ``rusage all`` in the nominal run of ``signoff sim signoff/lynstage.toml stage --corner tt``
+   (schematic core, relative tolerance 1e-4) showed 489 accepted and 88 rejected time points a
    period at 3.8 iterations each, and 75% of the time in device loading. A relative tolerance of
    3e-4 cut the iterations by 26% (241,059 to 179,382), and a step limit of 1 ns, raised from
    the 0.5 ns print step, cut them by 8% more (164,084). At tt these moved error_lsb from 0.0635
