@@ -1,34 +1,32 @@
 // Stage calibration and correction logic
 
 module stage_logic (
-    input  logic [28:0] in_vec,
-    output logic [19:0] out_hi,
-    output logic [30:0] out_lo
+    input  logic               strobe,
+    input  logic               rst_n,
+    input  logic signed [11:0] code,
+    input  logic [15:1]        decisions,
+    output logic signed [15:0] corrected,
+    output logic               valid,
+    output logic               cal_done,
+    output logic [15:1]        sel,
+    output logic               swap,
+    output logic [15:1]        force_val,
+    output logic               force_en,
+    output logic               cal
 );
 
   localparam int FRAC = 24;
 
-  logic signed [11:0] code;
-  logic [15:1]        d;
-  logic               rst_n, strobe;
-
   logic [6:0]         count;
-  logic [15:1]        sel, force_val;
-  logic               swap, force_en, cal;
   logic [3:0]         ones;
   logic signed [18:0] beta_ones, beta_mid;
   logic [FRAC+1:0]    recip;
   logic               ready;
-  logic signed [15:0] corrected;
-  logic               valid, cal_done;
-  logic [50:0]        out_vec;
-
-  assign {code, d, rst_n, strobe} = in_vec;
 
   // Count the thermometer code
   always_comb begin
     ones = '0;
-    for (int k = 1; k <= 15; k++) ones = ones + 4'(d[k]);
+    for (int k = 1; k <= 15; k++) ones = ones + 4'(decisions[k]);
   end
 
   cal_sequencer sequencer (
@@ -43,13 +41,5 @@ module stage_logic (
       .strobe, .rst_n, .ready, .active(cal), .code, .beta_ones, .beta_mid, .recip,
       .corrected, .valid, .cal_done
   );
-
-  // Split the output vector in two
-  // The ngspice Verilator shim addresses output bits with a 32-bit shift, so
-  // no output port may be wider than 32 bits. Both halves are 17 to 32 bits
-  // wide, so Verilator keeps them in declaration order.
-  assign out_vec = {rst_n ? corrected : 16'sd0, valid && rst_n, cal_done && rst_n,
-                    sel, swap, force_val, force_en, cal};
-  assign {out_hi, out_lo} = out_vec;
 
 endmodule
