@@ -2,10 +2,11 @@
 
 import numpy as np
 
-from .calibration import CONVERSIONS, schedule
+from .calibration import CONVERSIONS, calibrate, correct_exact, schedule
 
 INPUT_LSB = 1.6 / 1024
 LEVEL_COUNT = 64
+MIN_SPECTRUM = 128
 BOLTZMANN = 1.380649e-23
 
 
@@ -88,6 +89,70 @@ def hd3_dbc(samples, cycles):
     if np.argmax(spectrum) != fundamental:
         raise ValueError("the largest tone is not at the fundamental bin")
     return float(20 * np.log10(spectrum[third] / spectrum[fundamental]))
+
+
+def _tone_powers(samples, cycles):
+    """One-sided power of every FFT bin and the fundamental's bin of a coherent record."""
+    samples = _finite(samples, "samples")
+    count = len(samples)
+    if count < MIN_SPECTRUM:
+        raise ValueError(f"a spectrum needs {MIN_SPECTRUM} samples or more, got {count}")
+    if int(cycles) != cycles or not 0 < cycles < count / 2:
+        raise ValueError(f"{cycles} cycles do not fit below Nyquist in {count} samples")
+    if np.gcd(int(cycles), count) != 1:
+        raise ValueError(f"{cycles} cycles in {count} samples is not coherent")
+
+    # Fold the negative frequencies in, the Nyquist bin has none
+    power = np.abs(np.fft.rfft(samples)) ** 2
+    power[1:(count + 1) // 2] *= 2
+    fundamental = int(cycles)
+    if np.argmax(power[1:]) + 1 != fundamental:
+        raise ValueError("the largest tone is not at the fundamental bin")
+    return power, fundamental
+
+
+def sndr_db(samples, cycles):
+    """SNDR of a coherent record: the signal bin against every other bin but DC."""
+    power, fundamental = _tone_powers(samples, cycles)
+    rest = power[1:].sum() - power[fundamental]
+    if rest <= 0:
+        raise ValueError("the record holds no noise or distortion at all")
+    return float(10 * np.log10(power[fundamental] / rest))
+
+
+def sfdr_db(samples, cycles):
+    """SFDR of a coherent record: the signal bin against the largest other bin but DC."""
+    power, fundamental = _tone_powers(samples, cycles)
+    spurs = np.delete(power[1:], fundamental - 1)
+    if spurs.max() <= 0:
+        raise ValueError("the record holds no spur at all")
+    return float(10 * np.log10(power[fundamental] / spurs.max()))
+
+
+def model_lsb(calibration_codes, transistor_codes, transistor_d, model_codes, model_d,
+              lsb=0.8 / 8192):
+    """Worst model-transistor difference at the levels in input LSB, mean removed.
+
+    Both sides are reconstructed with the transistors' calibration, taken from
+    their 64 calibration codes, so a wrong alpha or unit ratio in the model
+    shows instead of being calibrated away.
+    """
+    cal = calibrate(list(calibration_codes))
+    count = len(transistor_codes)
+    if not count or any(len(values) != count for values in (transistor_d, model_codes, model_d)):
+        raise ValueError("model_lsb needs codes and decisions of both sides at the same levels")
+    transistor = np.array([correct_exact(c, d, cal) for c, d in zip(transistor_codes, transistor_d)])
+    model = np.array([correct_exact(c, d, cal) for c, d in zip(model_codes, model_d)])
+    difference = (model - transistor) * lsb / INPUT_LSB
+    return float(np.max(np.abs(difference - difference.mean())))
+
+
+def calibration_differences(reference, other):
+    """alpha and beta_1 .. beta_16 of a calibration minus those of a reference, beta in codes."""
+    result = {"alpha": other.alpha - reference.alpha}
+    for j in range(1, 17):
+        result[f"beta_{j}"] = float(other.beta[j] - reference.beta[j])
+    return result
 
 
 def settling_error_mv(at_strobe, final):
