@@ -136,15 +136,18 @@ def run(parameters, folder, levels=None, sine=None, seed=1, noise=True, name="mo
         root=ROOT):
     """Run the model on DC levels or a sine that start at conversion FIRST_VALID.
 
-    The parameters are a dict of every name in PARAMETER_NAMES in SI units. The
-    files of the run are folder/NAME.*. Raises ModelError when the run fails or
-    its record is incomplete.
+    The parameters are a dict of every name in PARAMETER_NAMES in SI units, or
+    the path of a parameter file. The files of the run are folder/NAME.*.
+    Raises ModelError when the run fails or its record is incomplete.
     """
     if (levels is None) == (sine is None):
         raise ValueError("give either levels or a sine")
     folder = Path(folder).resolve()
     binary = build(folder, root)
-    parameter_path = write_parameters(folder / f"{name}.parameters", parameters)
+    if isinstance(parameters, dict):
+        parameter_path = write_parameters(folder / f"{name}.parameters", parameters)
+    else:
+        parameter_path = Path(parameters).resolve()
     record_path = folder / f"{name}.record"
     record_path.unlink(missing_ok=True)
 
