@@ -5,11 +5,18 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/lynstage.toml
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all logic test stage signoff layout layout-png crossings clean
+.PHONY: all logic model logic-bench test stage signoff layout layout-png crossings clean
 
 all: logic layout
 
 include Makefile.logic
+
+# real-number model, and the logic bench around it
+model:
+	$(PYTHON) -m lynstage.model build/model
+
+logic-bench:
+	SIGNOFF_DIR=$(abspath build/logic_bench) $(PYTHON) benches/logic.py
 
 # stage at typical, extracted core
 stage: logic layout
@@ -55,4 +62,4 @@ crossing.%:
 	cat build/crossings/$*.status
 
 clean:
-	rm -rf build/logic build/gds
+	rm -rf build/logic build/gds build/model build/logic_bench
