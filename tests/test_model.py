@@ -315,3 +315,15 @@ def test_parameter_dict_must_be_whole(tmp_path):
     values["gain"] = 2.0
     with pytest.raises(ValueError, match="gain"):
         model.write_parameters(tmp_path / "p", values)
+
+
+def test_compile_error_fails(tmp_path):
+    root = tmp_path / "root"
+    for name in model.MODEL_SOURCES + model.LOGIC_SOURCES:
+        (root / name).parent.mkdir(parents=True, exist_ok=True)
+        (root / name).write_text((ROOT / name).read_text())
+    mdac = root / "model" / "model_mdac.sv"
+    mdac.write_text(mdac.read_text().replace("residue = settled", "residue = settled +"))
+    with pytest.raises(model.ModelError, match="does not compile"):
+        model.build(tmp_path / "build", root)
+    assert not (tmp_path / "build" / "model.vvp").exists()
