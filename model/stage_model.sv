@@ -56,7 +56,7 @@ module stage_model;
       .force_val, .force_en, .cal
   );
 
-  // Input of conversion n at time t after its sampling instant
+  // Input of conversion n at time t from the first sampling instant
   function automatic real stimulus(input int n, input real t);
     if (sine) return amplitude * $sin(TWO_PI * frequency * t);
     else if (n < first) return 0.0;

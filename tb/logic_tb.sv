@@ -135,7 +135,7 @@ module logic_tb;
   endtask
 
   // Worst corrected error that quantization alone can give, in codes
-  // Each code is within half a code, so each jump A - B is within one code,
+  // Each code rounds by half a code at most, so each jump A - B is within one code,
   // beta_j - beta_15 / 2 within 7.5 and the sum of the 16 jumps within 16. The
   // corrector's own rounding and 1/alpha add less than one code.
   function automatic real bound(input real level, input real alpha_measured);
