@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from lynstage import calibration, figures, logic_io, records  # noqa: E402
+from lynstage.units import unit_error_lines  # noqa: E402
 
 PERIOD_NS = 50.0
 RESET_PERIODS = 2
@@ -19,11 +20,6 @@ CONVERSIONS = FIRST_LEVEL + LEVELS
 STOP_PERIODS = RESET_PERIODS + CONVERSIONS
 LADDER_SHIFT_V = 0.0114
 VCMI_V = 1.1
-
-# Fixed unit errors: units 1 to 8 large and 9 to 16 small, each unequal, so
-# that a logic that assumed equal jumps would miss by about 2.5 LSB.
-UNIT_ERRORS = [0.010, 0.008, 0.012, 0.009, 0.011, 0.007, 0.010, 0.013,
-               -0.009, -0.011, -0.008, -0.012, -0.010, -0.007, -0.013, -0.010]
 
 # phases: name, rise and fall in ns within the period
 PHASES = [("p1", 1.0, 22.5), ("p1e", 1.0, 22.0), ("p2", 24.0, 49.0),
@@ -35,49 +31,6 @@ def env(name):
     if value is None:
         sys.exit(f"stage: {name} is not set; run this bench through signoff")
     return value
-
-
-def unit_capacitors(netlist):
-    """Kit MIM instances of mdac_core on each unit's bottom-plate nets, by unit."""
-    lines = [line.split("$")[0] for line in Path(netlist).read_text().splitlines()]
-    text = "\n".join(lines).replace("\n+", " ")
-    body = None
-    for line in text.splitlines():
-        words = line.split()
-        if words[:2] == [".subckt", "mdac_core"]:
-            body = []
-        elif body is not None and words[:1] == [".ends"]:
-            break
-        elif body is not None and words:
-            body.append(words)
-    if body is None:
-        sys.exit(f"stage: no mdac_core subcircuit in {netlist}")
-    units = {k: [] for k in range(1, 17)}
-    nets = {f"bp{k}{side}": k for k in units for side in "pn"}
-    for words in body:
-        if not words[0].lower().startswith("x"):
-            continue
-        model = [w for w in words[1:] if "=" not in w][-1]
-        if model != "sky130_fd_pr__cap_mim_m3_1":
-            continue
-        for net in words[1:3]:
-            if net in nets:
-                units[nets[net]].append(words[0].lower())
-    for k, names in units.items():
-        if len(names) < 2:
-            sys.exit(f"stage: unit {k} has {len(names)} MIM elements on bp{k}p and bp{k}n")
-    return units
-
-
-def unit_error_lines(netlist):
-    """Control lines that scale every MIM element of unit k by (1 + e_k)."""
-    lines = []
-    for k, names in unit_capacitors(netlist).items():
-        for name in names:
-            element = f"@c.xstage.xmdac.xcore.{name}.c1[capacitance]"
-            lines.append(f"let cunit = {element}")
-            lines.append(f"alter {element} = cunit * {1 + UNIT_ERRORS[k - 1]:.4f}")
-    return "\n".join(lines)
 
 
 def level_volts(k):

@@ -1,36 +1,29 @@
-"""Unit errors of the stage bench."""
+"""Unit errors of the stage and block benches."""
 
-import importlib.util
 from pathlib import Path
 
 import pytest
+
+from lynstage import units
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 
 
-def stage_bench():
-    spec = importlib.util.spec_from_file_location("stage_bench", ROOT / "benches" / "stage.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 def test_units_found_by_net_on_extracted_core():
-    units = stage_bench().unit_capacitors(CASES / "extracted_core_units.spice")
-    assert units[1] == ["x10", "x17"]
-    assert units[16] == ["x160", "x167"]
-    assert all(len(names) == 2 for names in units.values())
+    found = units.unit_capacitors(CASES / "extracted_core_units.spice")
+    assert found[1] == ["x10", "x17"]
+    assert found[16] == ["x160", "x167"]
+    assert all(len(names) == 2 for names in found.values())
 
 
 def test_units_found_on_schematic_core():
-    units = stage_bench().unit_capacitors(ROOT / "cells" / "mdac_core.sp")
-    assert units[7] == ["xcu7p", "xcu7n"]
+    found = units.unit_capacitors(ROOT / "cells" / "mdac_core.sp")
+    assert found[7] == ["xcu7p", "xcu7n"]
 
 
 def test_each_unit_scaled_by_its_own_error():
-    bench = stage_bench()
-    lines = bench.unit_error_lines(CASES / "extracted_core_units.spice").splitlines()
+    lines = units.unit_error_lines(CASES / "extracted_core_units.spice").splitlines()
     assert "alter @c.xstage.xmdac.xcore.x10.c1[capacitance] = cunit * 1.0100" in lines
     assert "alter @c.xstage.xmdac.xcore.x160.c1[capacitance] = cunit * 0.9900" in lines
     assert "alter @c.xstage.xmdac.xcore.x150.c1[capacitance] = cunit * 0.9870" in lines
@@ -43,11 +36,11 @@ def test_missing_unit_fails(tmp_path):
     netlist = tmp_path / "core.spice"
     netlist.write_text(cut + "\n")
     with pytest.raises(SystemExit):
-        stage_bench().unit_capacitors(netlist)
+        units.unit_capacitors(netlist)
 
 
 def test_missing_subcircuit_fails(tmp_path):
     netlist = tmp_path / "empty.spice"
     netlist.write_text("* nothing\n")
     with pytest.raises(SystemExit):
-        stage_bench().unit_capacitors(netlist)
+        units.unit_capacitors(netlist)
