@@ -5,7 +5,8 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/lynstage.toml
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all logic model logic-bench test stage signoff layout layout-png crossings clean
+.PHONY: all logic model logic-bench test stage signoff layout layout-png crossings clean \
+	pr-low model-linearity model-mismatch datasheet
 
 all: logic layout
 
@@ -63,3 +64,21 @@ crossing.%:
 
 clean:
 	rm -rf build/logic build/gds build/model build/logic_bench
+
+# long records outside CI, each printed into build/records/NAME.log
+RECORDS := signoff/records/records.toml
+
+pr-low: logic layout
+	mkdir -p build/records
+	signoff sim $(RECORDS) stage_pr_low --corner ss_hot --out build/records/pr_low \
+	    | tee build/records/pr_low.log
+
+model-linearity: logic layout
+	mkdir -p build/records
+	signoff sim $(RECORDS) model_linearity --corner ss_hot --out build/records/linearity \
+	    | tee build/records/linearity.log
+
+model-mismatch: logic layout
+	mkdir -p build/records
+	signoff sim $(RECORDS) model_mismatch --corner tt --out build/records/mismatch \
+	    | tee build/records/mismatch.log

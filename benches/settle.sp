@@ -8,6 +8,7 @@ Residue settling of the MDAC
 .param stretch=1
 .param vid=0.18
 .param rfix=1e15
+.options klu
 
 * phase levels before the first edge, raised for the on-resistance points
 .param p1op=0 p1eop=0 p2op=0 prop=0

@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from lynstage import calibration, figures, logic_io, records  # noqa: E402
+from lynstage import blocks, calibration, figures, logic_io, model, records  # noqa: E402
 from lynstage.units import unit_error_lines  # noqa: E402
 
 PERIOD_NS = 50.0
@@ -24,13 +24,6 @@ VCMI_V = 1.1
 # phases: name, rise and fall in ns within the period
 PHASES = [("p1", 1.0, 22.5), ("p1e", 1.0, 22.0), ("p2", 24.0, 49.0),
           ("pc", 24.0, 49.0), ("pr", 49.3, 50.7), ("strobe", 48.5, 49.2)]
-
-
-def env(name):
-    value = os.environ.get(name)
-    if value is None:
-        sys.exit(f"stage: {name} is not set; run this bench through signoff")
-    return value
 
 
 def level_volts(k):
@@ -61,7 +54,9 @@ def deck(run, shift, corner):
     sel = " ".join(f"sel{i}" for i in range(1, 16))
     force = " ".join(f"force{i}" for i in range(1, 16))
     d = " ".join(f"d{i}" for i in range(1, 16))
-    phases = "\n".join(pulse(name, rise, fall, vdd) for name, rise, fall in PHASES)
+    held = {"pr": "vpr pr_src 0 0\nrpr pr_src pr 50"} if corner.get("pr_low") else {}
+    phases = "\n".join(held.get(name) or pulse(name, rise, fall, vdd)
+                        for name, rise, fall in PHASES)
     reset_end = RESET_PERIODS * PERIOD_NS + 10
     logic = Path(corner["dir"]) / "logic_io.sp"
     logic.write_text(logic_io.netlist(ROOT))
@@ -179,20 +174,36 @@ def finish(ended, corner):
     return rows, minutes
 
 
-def main():
-    corner = {
-        "name": env("SIGNOFF_CORNER"),
-        "vdd": env("SIGNOFF_VDD"),
-        "vrefp": env("SIGNOFF_VREFP"),
-        "vrefn": env("SIGNOFF_VREFN"),
-        "vcm": env("SIGNOFF_VCM"),
-        "header": env("SIGNOFF_HEADER"),
-        "netlist": env("SIGNOFF_NETLIST"),
-        "dir": env("SIGNOFF_DIR"),
-    }
+def model_figures(parameters, nominal, folder):
+    """model_lsb and the calibration differences of the model against the transistors."""
+    levels = [level_volts(k) for k in range(LEVELS)]
+    run = model.run(parameters, folder, levels=levels, noise=False, name="levels")
+    transistors = calibration.calibrate(nominal.code[:calibration.CONVERSIONS])
+    own = calibration.calibrate(run.calibration_codes)
+    lsb = figures.model_lsb(nominal.code[:calibration.CONVERSIONS],
+                            nominal.code[FIRST_LEVEL:CONVERSIONS],
+                            nominal.d[FIRST_LEVEL:CONVERSIONS],
+                            run.window("code"), run.window("decisions"))
+    return lsb, figures.calibration_differences(transistors, own)
 
-    # run the two calibrations side by side
+
+def main():
+    corner = blocks.signoff_corner("stage")
+
+    # hold pr low for the recorded run without the bottom-plate short
+    corner["pr_low"] = sys.argv[1:] == ["--pr-low"]
+    if sys.argv[1:] not in ([], ["--pr-low"]):
+        sys.exit(f"stage: unknown arguments {sys.argv[1:]}")
+
+    # run the two calibrations side by side, the model's block runs meanwhile
     runs = [start("nominal", 0.0, corner), start("shifted", LADDER_SHIFT_V, corner)]
+    try:
+        parameters, minutes_blocks = blocks.model_parameters(corner, corner["dir"],
+                                                             sampling=False)
+    except (RuntimeError, ValueError) as error:
+        for _, process, _, _ in runs:
+            process.kill()
+        sys.exit(f"stage: {error}")
     ended = [wait(r) for r in runs]
     (nominal, minutes_nominal), (shifted, minutes_shifted) = [finish(e, corner) for e in ended]
 
@@ -208,13 +219,23 @@ def main():
     changed = figures.region_changes(nominal.d[FIRST_LEVEL:CONVERSIONS],
                                      shifted.d[FIRST_LEVEL:CONVERSIONS])
 
-    print(f"cpu_min = {minutes_nominal + minutes_shifted:.1f}")
+    try:
+        model_lsb, differences = model_figures(parameters, nominal, corner["dir"])
+    except (model.ModelError, ValueError) as error:
+        sys.exit(f"stage: {error}")
+
+    print(f"cpu_min = {minutes_nominal + minutes_shifted + minutes_blocks:.1f}")
     print(f"alpha = {alpha:.5f}")
     print(f"alpha_shifted = {alpha_shifted:.5f}")
     print(f"offset_lsb = {offset:.4f}")
     print(f"regions_changed = {changed}")
     print(f"error_lsb = {error:.4f}")
     print(f"shift_lsb = {shift:.4f}")
+    blocks.print_parameters(parameters, sampling=False)
+    print(f"alpha_difference = {differences['alpha']:.5f}")
+    for j in range(1, 17):
+        print(f"beta_{j}_difference = {differences[f'beta_{j}']:.2f}")
+    print(f"model_lsb = {model_lsb:.4f}")
     if changed < 6:
         sys.exit(f"stage: only {changed} levels changed region in the shifted run, "
                  "so shift_lsb tests nothing")

@@ -13,11 +13,11 @@ VCMI_V = 1.1
 LADDER_FEED_OHM = 50
 
 # Forced states, each a sample and a long amplify phase
-# The amplify phase runs 75 ns, so the residue is read both at the stage's
-# strobe and long after it has settled.
-STATE_NS = 100.0
+# The amplify phase runs 50 ns, over 12 time constants at ss_hot, so the
+# residue is read both at the stage's strobe and after it has settled.
+STATE_NS = 75.0
 STROBE_NS = 48.5
-SETTLED_NS = 98.5
+SETTLED_NS = 73.5
 AMPLIFY_START_NS = 24.0
 ALPHA_INPUTS = (-0.05, 0.15)
 SETTLE_FLOOR = 1e-5
@@ -93,7 +93,7 @@ rvcmi vcmi_src vcmi 50
 vlow low_src 0 0
 rcal low_src cal 50
 
-* phases through 50 ohm, amplify phase held 75 ns
+* phases through 50 ohm, amplify phase held 50 ns
 vp1 p1_src 0 pulse(0 {vdd} 0.95n 100p 100p 21.4n {STATE_NS}n)
 rp1 p1_src p1 50
 vp1e p1e_src 0 pulse(0 {vdd} 0.95n 100p 100p 20.9n {STATE_NS}n)
@@ -298,8 +298,11 @@ def model_parameters(corner, folder, sampling=True):
     minutes += spent
     skew = noise = 0.0
     if sampling:
-        output, spent = run("skew", bench_deck(corner, "skew", reltol=3e-4), folder)
+        output, spent = run("skew", bench_deck(corner, "skew"), folder)
         skew = skew_seconds(output)
+        for line in output.splitlines():
+            if line.startswith("skew: "):
+                print(line, flush=True)
         minutes += spent
         output, spent = run("noise", bench_deck(corner, "noise"), folder)
         noise = noise_volts(output)
@@ -314,3 +317,33 @@ def model_parameters(corner, folder, sampling=True):
         parameters[f"threshold_{i}"] = value
         parameters[f"cal_input_{i}"] = value
     return parameters, minutes
+
+
+def signoff_corner(bench):
+    """Corner settings that signoff gives a command bench."""
+    names = {"name": "SIGNOFF_CORNER", "vdd": "SIGNOFF_VDD", "vrefp": "SIGNOFF_VREFP",
+             "vrefn": "SIGNOFF_VREFN", "vcm": "SIGNOFF_VCM", "header": "SIGNOFF_HEADER",
+             "netlist": "SIGNOFF_NETLIST", "dir": "SIGNOFF_DIR"}
+    corner = {}
+    for key, name in names.items():
+        value = os.environ.get(name)
+        if value is None:
+            raise SystemExit(f"{bench}: {name} is not set; run this bench through signoff")
+        corner[key] = value
+    return corner
+
+
+def print_parameters(parameters, sampling=True):
+    """Model parameters as figures, in the units of the datasheet."""
+    ratios = [parameters[f"ratio_{k}"] for k in range(1, 17)]
+    thresholds = [parameters[f"threshold_{i}"] for i in range(1, 16)]
+    print(f"block_alpha = {parameters['alpha']:.5f}")
+    print(f"block_ratio_sum = {sum(ratios):.5f}")
+    print(f"block_ratio_spread_pct = {100 * (max(ratios) - min(ratios)) / (sum(ratios) / 16):.3f}")
+    print(f"block_offset_mv = {parameters['offset'] * 1e3:.3f}")
+    print(f"block_tau_ns = {parameters['tau'] * 1e9:.3f}")
+    if sampling:
+        print(f"skew_ps = {parameters['skew'] * 1e12:.2f}")
+        print(f"block_noise_uvrms = {parameters['noise_v'] * 1e6:.1f}")
+    print(f"block_threshold_1_mv = {thresholds[0] * 1e3:.2f}")
+    print(f"block_threshold_15_mv = {thresholds[14] * 1e3:.2f}")

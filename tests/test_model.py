@@ -1,12 +1,12 @@
 """Real-number model, its runner and its figures."""
 
-import importlib.util
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from lynstage import calibration, figures, model
+from lynstage.units import UNIT_ERRORS
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -14,15 +14,8 @@ PARAMETER_FILE = CASES / "model_parameters.txt"
 CYCLES, COUNT = 1987, 4096
 
 
-def unit_errors():
-    spec = importlib.util.spec_from_file_location("stage_bench", ROOT / "benches" / "stage.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module.UNIT_ERRORS
-
-
 def nominal(alpha=1.45, errors=None, scale=1.0):
-    errors = unit_errors() if errors is None else errors
+    errors = UNIT_ERRORS if errors is None else errors
     values = {"alpha": alpha, "vref": 0.8, "lsb": 0.8 / 8192, "offset": 0.0, "tau": 1e-9,
               "t_amp": 24.85e-9, "skew": 0.0, "noise_v": 180e-6}
     for k in range(1, 17):
