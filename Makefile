@@ -82,3 +82,7 @@ model-mismatch: logic layout
 	mkdir -p build/records
 	signoff sim $(RECORDS) model_mismatch --corner tt --out build/records/mismatch \
 	    | tee build/records/mismatch.log
+
+# datasheet plots from the last signoff run and the long records
+datasheet: layout-png
+	$(PYTHON) doc/plots.py build/signoff/lynstage build/records

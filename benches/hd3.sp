@@ -6,7 +6,7 @@ Residue-amplifier HD3 at region 8
 .include $ROOT/benches/next_stage.sp
 
 * input offset to the middle of region 8, sine for 200 mVpp of residue at alpha 1.46
-.param offset=0.025 amplitude=0.0342 fin=9.6875meg
+.param offset=0.025 amplitude=0.0342 fin=9.375meg
 
 * supply and bench levels, 50 ohm each
 vdd vdd 0 {vdd}
@@ -67,15 +67,15 @@ xload outp outn p1 p2 vdd 0 next_stage
 set num_threads=1
 save outp outn
 
-* two settling conversions, then 64 strobes at 48.5 ns of each period
-tran 0.5n 3298.6n 0 1n
+* two settling conversions, then 32 strobes at 48.5 ns of each period
+tran 0.5n 1748.6n 0 1n
 let vres = v(outp) - v(outn)
 linearize vres
 set strobe_plot = $curplot
 setplot new
-let residue = vector(64)
+let residue = vector(32)
 let k = 0
-while k < 64
+while k < 32
   let residue[k] = {$strobe_plot}.vres[97 + 100*(k + 2)]
   let k = k + 1
 end

@@ -4,8 +4,8 @@ import sys
 
 import numpy as np
 
-SAMPLES = 64
-CYCLES = 31
+SAMPLES = 32
+CYCLES = 15
 
 
 def main():

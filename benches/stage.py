@@ -184,7 +184,19 @@ def model_figures(parameters, nominal, folder):
                             nominal.code[FIRST_LEVEL:CONVERSIONS],
                             nominal.d[FIRST_LEVEL:CONVERSIONS],
                             run.window("code"), run.window("decisions"))
-    return lsb, figures.calibration_differences(transistors, own)
+    return lsb, figures.calibration_differences(transistors, own), run
+
+
+def write_levels(path, nominal, levels):
+    """Table of the 64 levels for the datasheet: transistor and model codes."""
+    with open(path, "w") as handle:
+        handle.write("# level_v code ones corrected model_code model_ones\n")
+        for k in range(LEVELS):
+            n = FIRST_LEVEL + k
+            handle.write(f"{level_volts(k):.4f} {nominal.code[n]} "
+                         f"{calibration.ones_count(nominal.d[n])} {nominal.corrected[n]} "
+                         f"{levels.window('code')[k]} "
+                         f"{calibration.ones_count(levels.window('decisions')[k])}\n")
 
 
 def main():
@@ -220,9 +232,10 @@ def main():
                                      shifted.d[FIRST_LEVEL:CONVERSIONS])
 
     try:
-        model_lsb, differences = model_figures(parameters, nominal, corner["dir"])
+        model_lsb, differences, levels = model_figures(parameters, nominal, corner["dir"])
     except (model.ModelError, ValueError) as error:
         sys.exit(f"stage: {error}")
+    write_levels(Path(corner["dir"]) / "levels.txt", nominal, levels)
 
     print(f"cpu_min = {minutes_nominal + minutes_shifted + minutes_blocks:.1f}")
     print(f"alpha = {alpha:.5f}")

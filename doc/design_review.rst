@@ -25,8 +25,9 @@ First round
      - serious
      - The bench digitizer is a continuous quantizer, and the logic's input register is the only
        sampler. At strobe n it takes the code and the decisions of conversion n.
-     - ``tests/test_records.py`` (a one-conversion lag must be detected); the stage bench at tt,
-       which checks the engine's output against the reference arithmetic.
+     - ``tests/test_records.py`` (a one-conversion lag must be detected); the logic bench, whose
+       case with a one-conversion lag must fail (``tests/test_logic_bench.py``); the stage bench
+       at tt, which checks the engine's output against the reference arithmetic.
    * - R2
      - Widening the ladder feeds by 11.4 mV moved no level across a threshold, so ``shift_lsb``
        compared two calibrations and tested nothing.
@@ -48,7 +49,8 @@ First round
      - Phase pr shorts the two bottom plates of every MDAC unit and comparator capacitor before
        each sample, and each step runs in the order A B B A.
      - The stage bench at every corner; ``tests/test_calibration.py`` checks the A B B A
-       averaging. The run with pr held low is not built yet.
+       averaging; ``make pr-low`` runs the stage at ss_hot with pr held low, and the datasheet
+       records its result.
    * - R5
      - At ss_cold a standard transmission gate is off from about 0.89 V to 1.02 V, so mid-rail
        switches (summing-node reset, output short, bottom-plate shorts, calibration mux, tap
@@ -106,7 +108,8 @@ Second round
      - serious
      - A short transistor bench with live decisions and a full-scale 9.7 MHz input at every
        corner, whose skew the model takes, and a model back end that clips at 200 mV.
-     - The skew bench at every corner, with the project row skew (within 100 ps).
+     - The skew deck, which the model bench runs at every corner for the model's skew, with the
+       project row skew (within 100 ps).
    * - S3
      - The logic changed the forcing at strobe, 0.5 ns before p2 fell, so a real next stage would
        sample a residue already moving.
@@ -137,7 +140,8 @@ Third round: the drawn core, the model and the CPU budget
        (a third fewer iterations, error_lsb moved by 0.012 LSB at tt), and every fault aims at a
        short bench.
      - The stage bench prints its CPU minutes at every corner, and the design notes record every
-       bench's CPU minutes from the CI run.
+       bench's CPU minutes from the CI run. The model's sndr row comes from the short model
+       bench, and the planted model fault aims at it.
    * - T2
      - Unit errors written as 50 fF x (1 + e_k) erased the capacitor corner of the sampling units
        and left it on the feedback units, so alpha fell to about 1.25 at ss_hot.
@@ -151,7 +155,9 @@ Third round: the drawn core, the model and the CPU budget
      - serious
      - model_lsb reconstructs both sides with the transistors' calibration, with the model's
        noise off.
-     - Not built yet (the real-number model is listed in signoff/pending).
+     - ``tests/test_model.py`` (a model with alpha 10% off fails the 0.5 LSB bound, and one that
+       lost the unit errors fails too); the stage bench prints model_lsb and the differences in
+       alpha and each beta_j at every corner.
    * - T4
      - The noise bench named a device inside the core, which the flat extracted netlist renames,
        so the noise row would fail on the drawn core.
