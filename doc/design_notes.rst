@@ -240,6 +240,39 @@ the middle tap (-0.06 mV is the bisection's step). The loop gain is lowest at fa
 ss_passives_low (2.19 and 2.13), where the settle residue gives alpha near 1.36, just above the
 1.35 that the calibration range allows.
 
+Real-number model
+-----------------
+
+Swap state read 4 mV low
+   The first forced run of the MDAC, which walks the input from threshold to threshold with one
+   more unit high each time, let the swap control fall 0.5 ns before the settled residue was read.
+   Unit 16 then left the DAC mid-read, the swap state read 4 mV low, and C_16/C_eq came out 5.7%
+   small. Swap now changes after p2 falls, as the logic changes it, and the sum of the 16 ratios
+   agrees with the input gain alpha within 1e-5 at tt (1.44724 and 1.44724, ``signoff sim
+   signoff/lynstage.toml model --corner tt``, extracted core).
+
+Transistor calibration reads alpha 4e-4 high
+   At tt the transistors' calibration gives alpha = 1.44785, while the forced MDAC gives 1.44724
+   for both its input gain and the sum of its unit ratios. The beta_j differences between the
+   model's own calibration and the transistors' grow steadily to -13.5 codes at beta_16, so every
+   transistor jump reads about 0.85 codes large. The model's codes still agree with the
+   transistors' within one code at every level, so model_lsb is 0.024 LSB at tt (nominal run of
+   ``signoff sim signoff/lynstage.toml stage --corner tt``, extracted core). The error shows up
+   in the transistors' own error_lsb as a slope of 4e-4, about 0.2 LSB at full scale.
+
+Skew taken from the model bench
+   The model needs the skew deck's figure at every corner, and the skew deck is the most costly
+   block run of the model bench (about 1 CPU minute). The model bench runs the deck unchanged and
+   prints its skew_ps, so the project row skew reads model.skew_ps and the deck runs once a
+   corner, not twice. With a relative tolerance of 3e-4 the deck read 91.1 ps against 85.9 ps at
+   tt, so it keeps the default tolerance of the benches.
+
+Ladder fault
+   The planted model fault draws the middle ladder segment at the 1.41 um width of the 1p41
+   resistor. The thresholds next to mid-scale move by about 100 mV, and the model's SNDR falls to
+   36.6 to 40.1 dB at the four corners (``signoff run signoff/lynstage.toml --only faults``,
+   extracted core), against at least 57 dB.
+
 CPU minutes of the CI run
 -------------------------
 
