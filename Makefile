@@ -84,5 +84,8 @@ model-mismatch: logic layout
 	    | tee build/records/mismatch.log
 
 # datasheet plots from the last signoff run and the long records
+RUNS ?= build/signoff/lynstage
+RECORD_RUNS ?= build/records
+
 datasheet: layout-png
-	$(PYTHON) doc/plots.py build/signoff/lynstage build/records
+	$(PYTHON) doc/plots.py $(RUNS) $(RECORD_RUNS)

@@ -373,6 +373,16 @@ Three benches built the same parts
    -80.14 dBc, which is solver noise at a third harmonic of about 10 uV: both decks give -80.34
    and -80.35 dBc with a relative tolerance of 1e-5.
 
+hd3 took 15 CPU minutes
+   The model bench and its planted fault added about 15 CPU minutes to CI, which was already at
+   198.5. hd3 now takes 32 coherent samples at 15/32 of the sample rate (9.375 MHz) in place of
+   64 at 31/64, and uses KLU. With a noiseless coherent record the third harmonic has its own bin
+   either way, and the four corners moved by at most 0.3 dB (-80.21, -76.87, -77.61 and
+   -82.53 dBc against -80.2, -76.6, -77.3 and -82.5, ``signoff sim signoff/lynstage.toml hd3
+   --corner X``, extracted core). The settle bench's stretched run, which only gives the final
+   value, takes a 1 ns step limit, which took a third less CPU and moved the settled residue by
+   8 uV at ss_hot.
+
 Noise bench named a core device
    The noise bench read the load resistors' noise through the device name xcore.xamp.xrlp, which
    the flat extracted core renames. It now reads only the total output noise. A short deck on the
@@ -423,6 +433,14 @@ Stage CPU time
    step limit), offset (0.5 ns print step) and power got the same treatment, which cut them from
    22.2, 14.2 and 3.8 to 15.3, 7.5 and 2.6 CPU minutes with figures within 0.4 dB, 0.02 mV and
    0.1 uW.
+
+Stage CPU time, second look
+   With the model's block runs added, the stage needs about 0.5 CPU minutes more a corner. A
+   20-period trial of the stage deck at tt (8 runs sharing the machine) took 159 s as it is, 154 s
+   with trtol = 10, 166 s with trtol = 15, 164 s with a relative tolerance of 5e-4, 160 s with a
+   2 ns step limit, 159 s with vntol = 10 uV and 193 s with gear integration. None was taken,
+   because none saved more than the spread between runs. The CPU minutes of a run depend on the
+   load: the same tt run took 38.7 CPU minutes beside five other runs and 53.2 beside twelve.
 
 Unit errors set with alter
    The first cut scaled the drawn size of each unit by (1 + e_k), which erased the capacitor
