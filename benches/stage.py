@@ -19,7 +19,6 @@ LEVELS = 64
 CONVERSIONS = FIRST_LEVEL + LEVELS
 STOP_PERIODS = RESET_PERIODS + CONVERSIONS
 LADDER_SHIFT_V = 0.0114
-VCMI_V = 1.1
 
 # phases: name, rise and fall in ns within the period
 PHASES = [("p1", 1.0, 22.5), ("p1e", 1.0, 22.0), ("p2", 24.0, 49.0),
@@ -69,7 +68,7 @@ def deck(run, shift, corner):
 .include {ROOT}/cells/stage.sp
 .include {ROOT}/benches/next_stage.sp
 .include {logic}
-.param vcmi={VCMI_V}
+.param vcmi={blocks.VCMI_V}
 
 * A relative tolerance of 3e-4 and a 1 ns step limit take a third fewer
 * iterations than 1e-4 and 0.5 ns, and moved error_lsb by 0.012 LSB and
@@ -78,15 +77,7 @@ def deck(run, shift, corner):
 .options reltol=3e-4 abstol=1e-10 klu
 
 * supply, references through 50 ohm
-vvdd vdd 0 {vdd}
-vvrefp vrefp_src 0 {corner['vrefp']}
-rvrefp vrefp_src vrefp 50
-vvrefn vrefn_src 0 {corner['vrefn']}
-rvrefn vrefn_src vrefn 50
-vvcm vcm_src 0 {vcm}
-rvcm vcm_src vcm 50
-vvcmi vcmi_src 0 {VCMI_V}
-rvcmi vcmi_src vcmi 50
+{blocks.supplies(corner, common_mode=True)}
 vladp ladp_src 0 {ladp:.6f}
 rladp ladp_src ladp 50
 vladn ladn_src 0 {ladn:.6f}

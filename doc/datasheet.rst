@@ -116,3 +116,61 @@ The MDAC and the comparators sample at the fall of p1e. The logic takes the code
 of conversion n at the rise of strobe n and sets the controls of conversion n + 1 at its fall,
 after p2 and pc have fallen. pr shorts the two bottom plates of every unit between conversions, so
 each sample starts from the same charge.
+
+Calibration
+-----------
+
+At step j (0 to 14) the input is shorted to ladder taps j + 1 and 15 - j, comparators 1 to j are
+forced to 1 and j + 2 to 15 to 0, and comparator j + 1 is forced to 0 and to 1 in the order A B B
+A. The jump of unit j + 1 is the mean of the two differences A - B. Step 15 repeats step 14 with
+swap set, so unit 16 takes the place of unit 15. The engine then forms the prefix sums beta_j and
+alpha and solves 1/alpha in four Newton-Raphson steps. Calibration takes 64 conversions, 3.2 us at
+20 MS/s, and has to run again after a change of supply or temperature that moves alpha.
+
+Real-number model
+-----------------
+
+The model in ``model/`` is SystemVerilog with real signals, run in Icarus with the same logic as
+the transistors. Each conversion samples the input for the MDAC and, later by the skew, for the
+comparators, decides against the 15 thresholds, forms
+
+    residue = (alpha (v_in + noise) + offset - sum_k s_k (C_k / C_eq) V_ref) (1 - exp(-t_amp / tau))
+
+and quantizes it to 12 bits, clipped at +-200 mV. Its parameters come from block simulations at
+the same corner, run through signoff on the extracted core:
+
+.. list-table:: Model parameters and the runs that give them
+   :header-rows: 1
+
+   * - Parameter
+     - Block simulation
+   * - alpha, C_k / C_eq, offset, tau
+     - the MDAC with its front switches and next-stage load, no sub-ADC, forced through its 16
+       units in 20 states of 75 ns, read at the strobe and 25 ns later
+   * - thresholds, calibration inputs
+     - the ladder at DC behind its 50 ohm feeds
+   * - skew
+     - the skew deck: the whole stage with live decisions and a full-scale 9.7 MHz input
+   * - noise
+     - the noise deck: .noise of the amplify phase referred to the input, plus kT/C
+
+Running the model
+-----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - What it runs
+   * - ``make stage``
+     - the whole stage at tt, calibration and 64 levels, and the model at the same levels
+   * - ``signoff sim signoff/lynstage.toml model --corner ss_hot``
+     - the model bench at one corner: block runs, then a 4096-point sine after calibration
+   * - ``make model-linearity``
+     - the model at ss_hot over a ramp of 64 points an LSB, noise off: INL and DNL
+   * - ``make model-mismatch``
+     - the model at tt over 100 seeds of unit mismatch at the kit's sigma, noise off
+   * - ``make pr-low``
+     - the whole stage at ss_hot with pr held low
+   * - ``make datasheet``
+     - the plots of this page from the last ``signoff run`` and the records above

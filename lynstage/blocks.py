@@ -53,6 +53,18 @@ def _input_pwl(states, vcm, sign):
     return "pwl(" + " ".join(points) + ")"
 
 
+def supplies(corner, common_mode=False):
+    """Supply, references and vcmi of a deck, each through 50 ohm."""
+    levels = [("vrefp", corner["vrefp"]), ("vrefn", corner["vrefn"])]
+    if common_mode:
+        levels.append(("vcm", corner["vcm"]))
+    levels.append(("vcmi", VCMI_V))
+    lines = [f"vvdd vdd 0 {corner['vdd']}"]
+    for name, value in levels:
+        lines += [f"v{name} {name}_src 0 {value}", f"r{name} {name}_src {name} 50"]
+    return "\n".join(lines)
+
+
 def forced_deck(corner):
     """MDAC with its front switches, forced through the 16 units, no sub-ADC."""
     vdd = float(corner["vdd"])
@@ -83,13 +95,7 @@ def forced_deck(corner):
 .options reltol=3e-4 abstol=1e-10 klu
 
 * supply and references, 50 ohm each
-vvdd vdd 0 {vdd}
-vvrefp vrefp_src 0 {corner['vrefp']}
-rvrefp vrefp_src vrefp 50
-vvrefn vrefn_src 0 {corner['vrefn']}
-rvrefn vrefn_src vrefn 50
-vvcmi vcmi_src 0 {VCMI_V}
-rvcmi vcmi_src vcmi 50
+{supplies(corner)}
 vlow low_src 0 0
 rcal low_src cal 50
 
