@@ -22,6 +22,9 @@ are schematics with estimated wire loads.
 
 ![MDAC core layout](doc/mdac_core_layout.png)
 
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the ports, the timing and every
+figure with its corner, its source and the run that made it.
+
 ## Commands
 
 ```
@@ -42,9 +45,11 @@ You need these tools, which the machine image provides:
 | signoff | the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. |
 | ngspice 45 | every bench, with d_cosim for the logic |
 | Verilator | builds the logic for d_cosim through `ngspice vlnggen` |
+| Icarus Verilog 13 | the real-number model, the logic bench and the reset test |
+| OpenROAD flow scripts (`$FLOW_HOME`), OpenROAD and Yosys | the logic's flow on sky130hd |
 | Magic | the kit's device generators for the layout |
 | KLayout's Python module (`$PYTHON_EXE`) | the layout script and its picture |
-| Python 3 with numpy and pytest | measurements and tests (`requirements.txt`) |
+| Python 3 with numpy, pytest and matplotlib | measurements, tests and the datasheet plots (`requirements.txt`) |
 
 The kit is sky130A under `$PDK_ROOT`.
 
@@ -138,9 +143,13 @@ fall, after p2 and pc have fallen.
 |---|---|
 | cells/ | one subcircuit a file: bootsw, opamp, mdac_core, mdac_switches, ladder, comparator, and the levels mdac, subadc, stage |
 | layout/ | the klayout.db script of the MDAC core, its Magic device list and its picture script |
-| rtl/ | calibration engine and corrector (SystemVerilog) |
-| benches/ | ngspice decks, their shared parts and the stage bench command |
+| rtl/ | calibration engine and corrector (SystemVerilog), the block that goes through the flow |
+| sim/ | the d_cosim packing of the logic's ports, used only in simulation |
+| model/ | the real-number model of the stage (SystemVerilog) |
+| tb/ | the logic's self-checking bench and its reset test |
+| flow/ | the logic's OpenROAD flow script, configuration and constraints |
+| benches/ | ngspice decks, their shared parts, and the stage, model and logic bench commands |
 | lynstage/ | measurement code (Python) |
 | tests/ | pytest tests, with their inputs in tests/cases/ and planted faults in tests/faults/ |
-| signoff/ | the two configurations, the locked limits, the crossing runs and the pending list |
-| doc/ | design review, design notes and the layout picture |
+| signoff/ | the two configurations, the locked limits, the crossing runs, the long records and the pending list |
+| doc/ | datasheet, design review, design notes, and the plots with their script |
