@@ -17,15 +17,24 @@ module cal_engine #(
   localparam logic [FRAC+1:0] HALF = 1 << (FRAC - 1);
   localparam logic signed [FRAC+10:0] RECIP_MAX = (1 <<< (FRAC + 2)) - 1;
 
+  logic [6:0]         held_count;
   logic               active;
   logic [3:0]         step;
   logic signed [13:0] diff, jump;
   logic signed [18:0] beta [1:15];
-  logic signed [18:0] beta_total, beta_step;
+  logic signed [18:0] beta_total, beta_step, beta_last;
   logic [2:0]         solved;
 
-  assign active = !count[6];
-  assign step   = count[5:2];
+  // Hold the count of the conversion whose code is held
+  // The code is captured at the strobe rise, so each step runs one edge later
+  // than its conversion.
+  always_ff @(posedge strobe or negedge rst_n) begin
+    if (!rst_n) held_count <= '0;
+    else held_count <= count;
+  end
+
+  assign active = !held_count[6];
+  assign step   = held_count[5:2];
   assign jump   = diff + 14'(code);
 
   // Newton-Raphson step x(2 - alpha x), alpha = beta_total / 2^15
@@ -50,6 +59,7 @@ module cal_engine #(
 
   // Accumulate A - B - B + A over each step
   assign beta_step = (step == 4'd0) ? '0 : beta[step];
+  assign beta_last = beta_step + 19'(jump);
 
   always_ff @(posedge strobe or negedge rst_n) begin
     if (!rst_n) begin
@@ -57,11 +67,11 @@ module cal_engine #(
       beta_total <= '0;
       for (int j = 1; j <= 15; j++) beta[j] <= '0;
     end else if (active) begin
-      case (count[1:0])
+      case (held_count[1:0])
         2'd0:    diff <= 14'(code);
         2'd3: begin
-          if (step == 4'd15) beta_total <= beta_step + 19'(jump);
-          else beta[step+1] <= beta_step + 19'(jump);
+          if (step == 4'd15) beta_total <= beta_last;
+          else beta[step+1] <= beta_last;
         end
         default: diff <= diff - 14'(code);
       endcase
@@ -73,13 +83,17 @@ module cal_engine #(
   assign beta_mid  = beta[15];
 
   // Solve 1/alpha, one step per conversion after calibration
+  // The solver follows the live count, so ready comes at the same conversion
+  // as with an unheld code. Its first step meets the last step of the
+  // calibration at the same edge and takes that step's sum, beta_last, in
+  // place of beta_total. With x fixed at one half it is only shifts and adds.
   always_ff @(posedge strobe or negedge rst_n) begin
     if (!rst_n) begin
       recip  <= '0;
       solved <= '0;
       ready  <= 1'b0;
-    end else if (!active && !ready) begin
-      recip  <= newton(beta_total, solved == 3'd0 ? HALF : recip);
+    end else if (count[6] && !ready) begin
+      recip  <= (solved == 3'd0) ? newton(beta_last, HALF) : newton(beta_total, recip);
       solved <= solved + 3'd1;
       ready  <= solved == 3'd3;
     end

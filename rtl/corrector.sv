@@ -17,32 +17,31 @@ module corrector #(
 );
 
   // Form 4(code + beta_j - beta_15 / 2), exact in quarter codes
+  // The code and the prefix sum are held from the strobe rise, and the
+  // product settles during the period in which the next stage reads it.
   logic signed [21:0]        quarter;
   logic signed [FRAC+24:0]   product;
   logic signed [FRAC+24:0]   rounded;
   logic signed [22:0]        level;
-  logic signed [15:0]        limited;
 
   always_comb begin
     quarter = (22'(code) <<< 2) + (22'(beta_ones) <<< 1) - 22'(beta_mid);
     product = (FRAC+25)'(quarter) * (FRAC+25)'($signed({1'b0, recip}));
     rounded = product + (FRAC+25)'(1 <<< (FRAC + 1));
     level   = 23'(rounded >>> (FRAC + 2));
-    if (level > 23'sd32767) limited = 16'sh7fff;
-    else if (level < -23'sd32768) limited = 16'sh8000;
-    else limited = 16'(level);
+    if (level > 23'sd32767) corrected = 16'sh7fff;
+    else if (level < -23'sd32768) corrected = 16'sh8000;
+    else corrected = 16'(level);
   end
 
-  // Register the result with the captured code
+  // Flag the result of the captured code
   always_ff @(posedge strobe or negedge rst_n) begin
     if (!rst_n) begin
-      corrected <= '0;
-      valid     <= 1'b0;
-      cal_done  <= 1'b0;
+      valid    <= 1'b0;
+      cal_done <= 1'b0;
     end else begin
-      corrected <= limited;
-      valid     <= ready && !active;
-      cal_done  <= ready;
+      valid    <= ready && !active;
+      cal_done <= ready;
     end
   end
 

@@ -18,7 +18,8 @@ module stage_logic (
   localparam int FRAC = 24;
 
   logic [6:0]         count;
-  logic [3:0]         ones;
+  logic [3:0]         ones, held_ones;
+  logic signed [11:0] held_code;
   logic signed [18:0] beta_ones, beta_mid;
   logic [FRAC+1:0]    recip;
   logic               ready;
@@ -29,16 +30,31 @@ module stage_logic (
     for (int k = 1; k <= 15; k++) ones = ones + 4'(decisions[k]);
   end
 
+  // Capture the conversion at the strobe rise
+  // The code follows the residue up to the strobe, so these registers are its
+  // only sampler. All arithmetic works on the held values during the next
+  // period.
+  always_ff @(posedge strobe or negedge rst_n) begin
+    if (!rst_n) begin
+      held_code <= '0;
+      held_ones <= '0;
+    end else begin
+      held_code <= code;
+      held_ones <= ones;
+    end
+  end
+
   cal_sequencer sequencer (
       .strobe, .rst_n, .count, .sel, .swap, .force_val, .force_en, .cal
   );
 
   cal_engine #(.FRAC(FRAC)) engine (
-      .strobe, .rst_n, .count, .code, .ones, .beta_ones, .beta_mid, .recip, .ready
+      .strobe, .rst_n, .count, .code(held_code), .ones(held_ones), .beta_ones, .beta_mid,
+      .recip, .ready
   );
 
   corrector #(.FRAC(FRAC)) correct (
-      .strobe, .rst_n, .ready, .active(cal), .code, .beta_ones, .beta_mid, .recip,
+      .strobe, .rst_n, .ready, .active(cal), .code(held_code), .beta_ones, .beta_mid, .recip,
       .corrected, .valid, .cal_done
   );
 
