@@ -5,7 +5,7 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/lynstage.toml
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all logic model logic-bench test stage signoff layout layout-png crossings clean \
+.PHONY: all logic model logic-bench test stage signoff layout layout-png flow crossings clean \
 	pr-low model-linearity model-mismatch datasheet
 
 all: logic layout
@@ -38,6 +38,10 @@ layout:
 layout-png: layout
 	$(PYTHON_EXE) layout/render.py
 
+# logic through the stock OpenROAD flow, timed at the slow and fast corners
+flow:
+	$(PYTHON) flow/run.py --work build/flow
+
 # short benches once at the crossings, outside CI
 # Each run has its own folder, so `make -j2 crossings` runs two at once. The
 # summary fails when a run could not finish or a row is missed.
@@ -63,7 +67,7 @@ crossing.%:
 	cat build/crossings/$*.status
 
 clean:
-	rm -rf build/logic build/gds build/model build/logic_bench
+	rm -rf build/logic build/gds build/model build/logic_bench build/flow
 
 # long records outside CI, each printed into build/records/NAME.log
 RECORDS := signoff/records/records.toml
