@@ -260,6 +260,14 @@ Transistor calibration reads alpha 4e-4 high
    ``signoff sim signoff/lynstage.toml stage --corner tt``, extracted core). The error shows up
    in the transistors' own error_lsb as a slope of 4e-4, about 0.2 LSB at full scale.
 
+SNDR set by noise in calibration
+   With the model's noise on, a full-scale sine gives about 66 dB, against 82 dB with the noise
+   off, on hand-set nominal parameters (alpha 1.45, 180 uVrms, ``tests/test_model.py``). The
+   noise at each conversion alone would allow about 69.8 dB. The rest comes from the noise in
+   the 64 calibration conversions, which adds up through the prefix sums beta_j, so each region
+   sits off by up to 0.42 mV. Averaging more conversions a step would recover it at the cost of
+   calibration time.
+
 Skew taken from the model bench
    The model needs the skew deck's figure at every corner, and the skew deck is the most costly
    block run of the model bench (about 1 CPU minute). The model bench runs the deck unchanged and
@@ -359,6 +367,37 @@ vlnggen took Verilator flags as its own
 Command decks ran on two threads
    The stage deck first ran without ``set num_threads=1`` and took two cores. The stage bench's
    deck now sets it, because signoff reserves one core for a command bench.
+
+Code fed the arithmetic directly
+   The residue code changes up to the strobe, yet it fed the correction multiplier and the
+   calibration adders directly, a 29 ns path at the slow corner that the code's 10 ns before the
+   strobe could not cover. The code and the count of ones are now captured at the strobe rise,
+   the calibration steps one edge later with a held count, and the first Newton-Raphson step
+   takes the last sum at that edge, so ready and valid come at the same conversions as before.
+   The corrected output settles from the held values within the period in which the next stage
+   reads it. The cosimulation tests, the logic bench and the reset test gave the same results
+   before and after.
+
+Flow took an hour of CPU
+   The logic is 7,616 cells on sky130hd (84,366 um2 of cells) with ``SYNTH_ARGS = -noabc``,
+   mostly the three wide multipliers of the corrector and the Newton-Raphson step. On one thread
+   the stock flow took 59 CPU minutes (``make flow``): 45 in detailed routing, of which pin access
+   took 9.5 minutes each time the router started, and 11 in global routing, again mostly pin
+   access. A synthesis with ABC had not finished mapping after 10 minutes. A smaller logic (fewer
+   fraction bits in 1/alpha, or one multiplier shared by the Newton-Raphson steps over more
+   conversions) would cut it, and was not tried.
+
+Routing marker on li1
+   The flow ends with one marker that check_drc finds on the routed layout and the detailed
+   router's own checks passed: an li1 notch (NS Metal) at a cell pin on one net. It stands open
+   in signoff/pending.
+
+Logic bench bound
+   The logic bench checks the corrected outputs against the known input within 8/alpha +
+   |D| 16/(16384 alpha) + 1 digitizer codes, at most 12 (0.75 input LSB) at full scale. The bound
+   comes from the code rounding (0.5), each jump's rounding (under 1, so beta_j - beta_15/2 is
+   within 7.5 and beta_16 within 16) and the corrector's own rounding. The worst error seen is a
+   quarter of it, and a one-conversion lag between code and decisions gives 191 failures.
 
 Benches
 -------
