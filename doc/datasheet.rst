@@ -174,3 +174,261 @@ Running the model
      - the whole stage at ss_hot with pr held low
    * - ``make datasheet``
      - the plots of this page from the last ``signoff run`` and the records above
+
+Results
+-------
+
+Unless a table says otherwise, every figure below comes from the CI run of ``.ci/run`` on a clean
+clone of this revision, that is ``signoff run signoff/lynstage.toml`` whole, at the corners of the
+specification:
+
+.. list-table:: Corners
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - typical
+     - 1.8 V
+     - 27 C
+     - typical
+   * - ss_hot
+     - slow
+     - 1.7 V
+     - 85 C
+     - high
+   * - ss_cold
+     - slow
+     - 1.7 V
+     - -20 C
+     - high
+   * - ff_cold
+     - fast
+     - 1.9 V
+     - -20 C
+     - low
+
+"Extracted" means that the MDAC core was simulated from its extracted layout and every other block
+from its schematic with estimated wire loads. "Model" means the real-number model with the
+parameters of its block simulations at that corner. The stage runs give the 16 units fixed errors
+of -1.3% to +1.3% so that calibration has real mismatch to remove.
+
+.. list-table:: Whole stage (bench stage), extracted, after calibration
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - error_lsb, input error over 64 levels, slope held at 1 (LSB)
+     - at most 1.0
+     - 0.106
+     - 0.259
+     - 0.189
+     - 0.075
+   * - shift_lsb, change with the ladder taps moved 20 mV (LSB)
+     - at most 0.3
+     - 0.125
+     - 0.250
+     - 0.188
+     - 0.125
+   * - levels that changed region in the shifted run
+     - at least 6
+     - 10
+     - 10
+     - 10
+     - 8
+   * - alpha from calibration
+     -
+     - 1.4479
+     - 1.4043
+     - 1.4583
+     - 1.4699
+   * - model_lsb, model against transistors (LSB)
+     - at most 0.5
+     - 0.024
+     - 0.145
+     - 0.094
+     - 0.061
+   * - model alpha minus transistor alpha
+     -
+     - -0.0008
+     - -0.0006
+     - -0.0009
+     - -0.0009
+
+.. list-table:: Residue amplifier and sub-ADC, before calibration
+   :header-rows: 1
+
+   * - Figure (bench, source)
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - HD3, 200 mVpp residue, region 8 (hd3, extracted), dBc
+     - at most -56
+     - -80.2
+     - -76.9
+     - -77.6
+     - -82.5
+   * - settling error at the strobe (settle, extracted), mV
+     - at most 1.5
+     - 0.020
+     - 0.365
+     - 0.140
+     - 0.001
+   * - phase margin (loop, extracted), deg
+     - at least 60
+     - 114.4
+     - 116.8
+     - 114.2
+     - 113.2
+   * - input-referred noise, estimate from .noise plus kT/C (noise, extracted), uVrms
+     - at most 250
+     - 180.0
+     - 183.8
+     -
+     -
+   * - sampling skew, comparators after the MDAC (skew deck in the model bench, extracted), ps
+     - within 100
+     - +86.2
+     - -61.7
+     - +0.4
+     - -97.7
+   * - worst bootstrap device voltage (bootsw, schematic), V
+     - at most 1.98
+     - 1.882
+     - 1.887
+     - 1.927
+     - 1.972
+
+.. list-table:: Figures at one corner
+   :header-rows: 1
+
+   * - Figure (bench, corner, source)
+     - Limit
+     - Value
+   * - comparator offset, 3 sigma of 30 seeded samples, before trim (offset, tt, schematic)
+     - within 30 mV
+     - -19.5 to +20.3 mV (mean +0.4, sigma 6.6)
+   * - power from the supply, references and ladder at 20 MS/s (power, tt, extracted)
+     - at most 5 mW
+     - 1.452 mW
+   * - MDAC core area (layout)
+     - reported
+     - 14,610 um2 (98.5 x 148.3 um)
+
+.. list-table:: Real-number model (bench model), after calibration, 9.702 MHz full-scale sine, 4096 points, noise on
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - SNDR, dB
+     - at least 57
+     - 66.2
+     - 66.4
+     - 67.7
+     - 66.9
+   * - SFDR, dB (stretch row)
+     - at least 68
+     - 69.6
+     - 70.0
+     - 71.1
+     - 70.9
+   * - alpha of the forced MDAC
+     -
+     - 1.4472
+     - 1.4062
+     - 1.4583
+     - 1.4692
+   * - settling time constant tau, ns
+     -
+     - 2.64
+     - 3.88
+     - 3.38
+     - 2.13
+
+.. list-table:: Logic (benches logic and flow, no analog corner)
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Value
+   * - failures of the self-checking bench around the model
+     - 0
+     - 0 of 2,488 checks
+   * - unknown outputs after reset (Icarus)
+     - 0
+     - 0 of 200 checks
+   * - routing and antenna violations after the stock flow (sky130hd)
+     - 0
+     - FLOWVIOL
+   * - worst setup slack, slow and fast corners, 5% derate
+     - at least 0 ns
+     - FLOWSETUP
+   * - worst hold slack, slow and fast corners, 5% derate
+     - at least 0 ns
+     - FLOWHOLD
+
+Long records
+------------
+
+These runs are too long for CI and were run once with the make targets named, on the extracted
+core. Their figures are not judged by signoff and are recorded here as they came out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (command, corner, source)
+     - Result
+   * - stage with pr held low (``make pr-low``, ss_hot, extracted)
+     - error_lsb 0.266 LSB and shift_lsb 0.313 LSB, against 0.259 and 0.250 with pr. The shift
+       misses its 0.3 LSB limit without pr, so the bottom-plate short is needed at ss_hot.
+       model_lsb was 0.148 LSB.
+   * - model linearity over a ramp of 64 points an LSB, noise off (``make model-linearity``,
+       ss_hot, model)
+     - DNL within 0.078 LSB and INL within 0.102 LSB of a best-fit line, no missing codes
+   * - model over 100 seeds of unit mismatch at the kit's sigma of 0.094% for a 50 fF unit,
+       noise off (``make model-mismatch``, tt, model)
+     - error_lsb at most 0.119 LSB (mean 0.059), no seed over 1 LSB
+
+The pr-low run was made before the logic's code register was added, which leaves every output of
+the logic unchanged in the cosimulation tests.
+
+Each block's shortest bench was also run once at the crossings of the specification's ranges
+(slow and cold, fast and hot at 1.7 V, and the passives against the transistors), with every row
+met. The design notes give the table.
+
+Plots
+-----
+
+The plots are made by ``make datasheet`` (``doc/plots.py``) from the outputs of the CI run and the
+long records above.
+
+.. figure:: residue_transfer.png
+
+   Residue code at the strobe against the input for the 64 levels at tt, transistors with the
+   extracted core and the model (bench stage, nominal run).
+
+.. figure:: model_spectrum.png
+
+   Spectrum of the corrected output of the model at ss_hot, 9.702 MHz full-scale sine, 4096
+   points, noise on (bench model).
+
+.. figure:: model_linearity.png
+
+   DNL and INL of the model at ss_hot, noise off (``make model-linearity``).
+
+.. figure:: mdac_core_layout.png
+
+   The drawn MDAC core (``make layout-png``).

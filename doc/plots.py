@@ -62,7 +62,7 @@ def residue_transfer(runs):
     axes.set_title("Residue transfer at tt, 64 levels after calibration", fontsize=10)
     axes.legend(fontsize=8, loc="lower right")
     figure.tight_layout(rect=(0, 0.04, 1, 1))
-    save(figure, "residue_transfer.png", path.relative_to(ROOT))
+    save(figure, "residue_transfer.png", f"the signoff run's {path.relative_to(runs)}")
 
 
 def spectrum(runs):
@@ -80,7 +80,7 @@ def spectrum(runs):
     axes.set_ylabel("power (dBc)")
     axes.set_title("Model spectrum at ss_hot, 9.7 MHz full scale, 4096 points", fontsize=10)
     figure.tight_layout(rect=(0, 0.04, 1, 1))
-    save(figure, "model_spectrum.png", path.relative_to(ROOT))
+    save(figure, "model_spectrum.png", f"the signoff run's {path.relative_to(runs)}")
 
 
 def linearity(records):
@@ -94,7 +94,7 @@ def linearity(records):
     lower.set_ylabel("INL (LSB)")
     lower.set_xlabel("output code")
     figure.tight_layout(rect=(0, 0.04, 1, 1))
-    save(figure, "model_linearity.png", path.relative_to(ROOT))
+    save(figure, "model_linearity.png", f"the record {path.relative_to(records)}")
 
 
 def main():

@@ -28,15 +28,18 @@ figure with its corner, its source and the run that made it.
 ## Commands
 
 ```
-make stage      # calibrates and converts 64 levels at typical, and prints error_lsb and shift_lsb
+make stage      # calibrates and converts 64 levels at typical, and prints error_lsb, shift_lsb and model_lsb
 make test       # builds the logic and runs the tests
 ```
 
 `make stage` builds the logic and the layout, then runs `signoff sim signoff/lynstage.toml stage
---corner tt`, two transients of the whole stage side by side, which take about 20 CPU minutes
-each. `make signoff` runs every check of the stage configuration at every corner, and `.ci/run`
-does the whole of CI, including `signoff run signoff/mdac_core.toml` on the drawn core. `make crossings` runs the short benches
-once at the crossings of the specification's ranges, outside CI.
+--corner tt`: two transients of the whole stage side by side, which take about 20 CPU minutes
+each, and the model at the same 64 levels on the parameters of its block simulations. `make
+signoff` runs every check of the stage configuration at every corner, and `.ci/run` does the
+whole of CI, including `signoff run signoff/mdac_core.toml` on the drawn core. Outside CI, `make
+crossings` runs the short benches at the crossings of the specification's ranges, `make pr-low`,
+`make model-linearity` and `make model-mismatch` make the long records, `make flow` runs the
+logic's flow alone, and `make datasheet` draws the datasheet's plots.
 
 You need these tools, which the machine image provides:
 
@@ -58,56 +61,50 @@ The kit is sky130A under `$PDK_ROOT`.
 The figures below come from the CI run of `.ci/run` on a clean clone of this revision (`signoff
 run signoff/lynstage.toml` and `signoff run signoff/mdac_core.toml`, whole). "Extracted core" means
 that the MDAC core was simulated from its extracted layout and every other block from its
-schematic with estimated wire loads. Stage figures are taken after calibration, and the others
-with no calibration. A figure is the worst over the corners listed. Both runs end in SIGNOFF
-OPEN, because the rows and parts in `signoff/pending` stand open.
+schematic with estimated wire loads. "Model" means the real-number model with the parameters of
+its block simulations at the same corner. Stage and model figures are taken after calibration,
+and the others with no calibration. A figure is the worst over the corners listed. Both runs end
+in SIGNOFF OPEN, because the rows in `signoff/pending` stand open. The datasheet has every figure
+at every corner.
 
 | row | figure | limit | result | corners | source |
 |---|---|---|---|---|---|
 | convert_typical | stage.error_lsb | at most 1.0 LSB | 0.106 LSB | tt | extracted core |
 | input_error | stage.error_lsb | at most 1.0 LSB | 0.259 LSB | tt, ss_hot, ss_cold, ff_cold | extracted core |
 | ladder_shift | stage.shift_lsb | at most 0.3 LSB | 0.250 LSB | tt, ss_hot, ss_cold, ff_cold | extracted core |
-| hd3 | hd3.hd3_dbc | at most -56 dBc | -76.6 dBc | tt, ss_hot, ss_cold, ff_cold | extracted core |
-| settling | settle.error_mv | at most 1.5 mV | 0.357 mV | tt, ss_hot, ss_cold, ff_cold | extracted core |
-| core_settling | settle.error_mv | at most 1.5 mV | 0.357 mV (open, see below) | tt, ss_hot, ss_cold, ff_cold | extracted core |
+| model_agreement | stage.model_lsb | at most 0.5 LSB | 0.145 LSB | tt, ss_hot, ss_cold, ff_cold | model against extracted core |
+| sndr | model.sndr_db | at least 57 dB | 66.2 dB | tt, ss_hot, ss_cold, ff_cold | model |
+| sfdr (stretch) | model.sfdr_db | at least 68 dB | 69.6 dB | tt, ss_hot, ss_cold, ff_cold | model |
+| hd3 | hd3.hd3_dbc | at most -56 dBc | -76.9 dBc | tt, ss_hot, ss_cold, ff_cold | extracted core |
+| settling | settle.error_mv | at most 1.5 mV | 0.365 mV | tt, ss_hot, ss_cold, ff_cold | extracted core |
+| core_settling | settle.error_mv | at most 1.5 mV | 0.365 mV (open, see below) | tt, ss_hot, ss_cold, ff_cold | extracted core |
 | loop_stability | loop.phase_margin_deg | at least 60 deg | 113.2 deg | tt, ss_hot, ss_cold, ff_cold | extracted core |
 | noise | noise.input_uvrms | at most 250 uVrms | 183.8 uVrms | tt, ss_hot | extracted core, estimate from .noise plus kT/C |
 | comparator_offset | offset.offset_mv, 3 sigma of 30 seeded samples | within 30 mV | -19.5 to +20.3 mV | tt | schematic, before trim |
 | power | power.total_mw | at most 5 mW | 1.45 mW | tt | extracted core |
+| logic_bench | logic.failures | 0 | 0 | once | logic around the model |
+| logic_reset | logic.reset_unknowns | 0 | 0 | once | logic in Icarus |
+| flow_violations | flow.violations | 0 | FLOWVIOL | once | logic on sky130hd, routed |
+| flow_setup_slack | flow.setup_slack_ns | at least 0 ns | FLOWSETUP | slow and fast, 5% derate | logic on sky130hd, routed |
+| flow_hold_slack | flow.hold_slack_ns | at least 0 ns | FLOWHOLD | slow and fast, 5% derate | logic on sky130hd, routed |
 | calmux_ron (project) | ladder_ron.ron_calmux_ohm | at most 1000 ohm | 107 ohm | tt, ss_hot, ss_cold, ff_cold | schematic |
 | prshort_ron (project) | settle.ron_prshort_ohm | at most 10 kohm | 4.19 kohm | tt, ss_hot, ss_cold, ff_cold | schematic |
 | opamp_load_noise (project) | opamp_noise.rload_share_pct | at least 2% | 4.96% | tt, ss_hot, ss_cold, ff_cold | opamp schematic |
-| skew (project) | skew.skew_ps | within 100 ps | -97.7 to +86.2 ps | tt, ss_hot, ss_cold, ff_cold | extracted core |
+| skew (project) | model.skew_ps | within 100 ps | -97.7 to +86.2 ps | tt, ss_hot, ss_cold, ff_cold | extracted core |
 | bootsw_voltage (project) | bootsw.vmax_v | at most 1.98 V | 1.972 V | tt, ss_hot, ss_cold, ff_cold | schematic |
 | area | mdac_core.area_um2 | reported | 14,610 um2 (98.5 x 148.3 um) | | layout |
-| model_agreement, sndr, sfdr | stage.model_lsb, model.sndr_db, model.sfdr_db | | not built | | model |
-| logic_bench, logic_reset, flow rows | | | not built | | |
-
-Per corner:
-
-| figure | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| stage.error_lsb | 0.106 | 0.259 | 0.189 | 0.075 |
-| stage.shift_lsb | 0.125 | 0.250 | 0.188 | 0.125 |
-| stage alpha (nominal run) | 1.448 | 1.404 | 1.458 | 1.470 |
-| levels that changed region | 10 | 10 | 10 | 8 |
-| stage CPU minutes (both runs) | 40.9 | 38.8 | 41.3 | 42.1 |
-| hd3.hd3_dbc | -80.2 | -76.6 | -77.3 | -82.5 |
-| settle.error_mv | 0.019 | 0.357 | 0.133 | 0.0005 |
-| loop.phase_margin_deg | 114.4 | 116.8 | 114.2 | 113.2 |
-| noise.input_uvrms | 180.0 | 183.8 | | |
-| skew.skew_ps | +86.2 | -61.7 | +0.4 | -97.7 |
-| bootsw.vmax_v | 1.882 | 1.887 | 1.927 | 1.972 |
 
 The stage runs give the 16 units fixed errors between -1.3% and +1.3% (units 1 to 8 large, 9 to
 16 small), applied to the kit capacitors with `alter`, so calibration has real mismatch to
 remove. DRC (KLayout and Magic) is clean and LVS matches on the drawn core. The row
 core_settling is met on the extracted core at every corner, but signoff keeps it open because the
-settle bench also simulates bootsw and mdac_switches, which stay schematics. The planted faults
-are caught in the same runs: `tests/faults/core_tail_unscaled.patch` (the opamp tail drawn as a
-1:1 mirror) by the settle bench, and `tests/faults/core_exit_track.patch` (feedback units led out
-on a track that sampling units use) by LVS. The whole of `.ci/run` took 28 minutes on 8 cores and
-200 to 205 CPU minutes in all (198.5 in the benches), which the design notes break down by bench.
+settle bench also simulates bootsw and mdac_switches, which stay schematics. The four planted
+faults are caught in the same runs: `tests/faults/core_tail_unscaled.patch` (the opamp tail drawn
+as a 1:1 mirror) by the settle bench, `tests/faults/core_exit_track.patch` (feedback units led out
+on a track that sampling units use) by LVS, `tests/faults/ladder_segment_narrow.patch` (the middle
+ladder segment drawn at the 1.41 um width) by the model bench's SNDR, and
+`tests/faults/logic_mid_unhalved.patch` (the corrector subtracting beta_15 unhalved) by the logic
+bench. CPUNOTE
 
 ## Stage ports
 
