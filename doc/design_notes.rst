@@ -262,10 +262,11 @@ Transistor calibration reads alpha 4e-4 high
 
 Kit's MIM mismatch smaller than noted
    The kit on this machine scales each MIM capacitor by 1 + N(0, 1) sw_mm_cmim / sqrt(W L) in
-   mismatch samples, with sw_mm_cmim = 4.7e-3 and W and L in um after the 0.15 um edge bias. That
-   is 0.094% for a 50 fF unit, not the 0.58% that a term of 2.8% would give. ``make model-mismatch`` reads the
-   term from the kit, so the 100 seeds use 0.094%, and the worst calibrated error is 0.119 LSB
-   (model, tt). The bench's fixed unit errors of about 1% stay ten times larger.
+   mismatch samples, with sw_mm_cmim = 4.7e-3 and W and L in um after the 0.15 um edge bias.
+   That is 0.094% for a 50 fF unit, not the 0.58% that a term of 2.8% would give. ``make
+   model-mismatch`` reads the term from the kit, so the 100 seeds use 0.094%, and the worst
+   calibrated error is 0.119 LSB (model, tt). The bench's fixed unit errors of about 1% stay ten
+   times larger.
 
 SNDR set by noise in calibration
    With the model's noise on, a full-scale sine gives about 66 dB, against 82 dB with the noise
