@@ -372,13 +372,20 @@ of -1.3% to +1.3% so that calibration has real mismatch to remove.
      - 0 of 200 checks
    * - routing and antenna violations after the stock flow (sky130hd)
      - 0
-     - FLOWVIOL
+     - 1 (an li1 notch on one net, open)
    * - worst setup slack, slow and fast corners, 5% derate
      - at least 0 ns
-     - FLOWSETUP
+     - 0.213 ns (slow, strobe fall to the cal output)
    * - worst hold slack, slow and fast corners, 5% derate
      - at least 0 ns
-     - FLOWHOLD
+     - 0.241 ns (fast)
+
+The logic is constrained at the stage's own clock, a 50 ns strobe that is high for 0.7 ns, with
+port budgets taken from the phases: decisions valid from 24.5 ns until 0.5 ns after the strobe
+rise, the code captured at the strobe rise, and the calibration mux, swap and cal due 1.8 ns after
+the strobe fall, before p1 rises. The short output budget is the tight one, so the clock period
+itself leaves the arithmetic tens of nanoseconds of margin. The flow gives 7,616 cells on
+sky130hd.
 
 Long records
 ------------

@@ -292,9 +292,10 @@ Ladder fault
 CPU minutes of the CI run
 -------------------------
 
-These are the CPU minutes of every ngspice run in the CI run of ``.ci/run`` on a clean clone of
-this revision (8 cores, both configurations, summed over corners and samples). They were read from
-the processes every second, so runs under a second show as under 0.1.
+These are the CPU minutes of every simulator and flow tool in the CI run of ``.ci/run`` on a clean
+clone of this revision (8 cores, both configurations, summed over corners and samples). They were
+read from the processes every second, so runs under a second show as under 0.1, and the flow's
+figure is the one that its script prints.
 
 .. list-table::
    :header-rows: 1
@@ -305,36 +306,48 @@ the processes every second, so runs under a second show as under 0.1.
      - CPU minutes
    * - lynstage
      - stage
-     - 4 corners, two transients each
-     - 163.0 (40.9 tt, 38.8 ss_hot, 41.3 ss_cold, 42.1 ff_cold)
+     - 4 corners, two transients and the model's block runs each
+     - 164.9 (41.9 tt, 38.7 ss_hot, 41.5 ss_cold, 43.1 ff_cold)
    * - lynstage
-     - hd3
-     - 4 corners
-     - 15.3
+     - flow
+     - once, one thread
+     - 48.4 (the flow's own count of its tools)
    * - lynstage
      - offset
      - 30 seeded samples at tt
      - 7.5
    * - lynstage
-     - skew
+     - model
+     - 4 corners, block runs and the model
+     - 7.4
+   * - lynstage
+     - model under the planted ladder fault
      - 4 corners
-     - 4.7
+     - 6.3
+   * - lynstage
+     - hd3
+     - 4 corners
+     - 5.6
    * - lynstage
      - power
      - tt
-     - 2.6
+     - 2.4
    * - lynstage
      - settle
      - 4 corners
-     - 2.0
+     - 1.0
    * - lynstage
      - settle under the planted opamp fault
      - 4 corners
-     - 1.6
+     - 1.0
    * - lynstage
      - bootsw
      - 4 corners
      - 0.2
+   * - lynstage
+     - logic, and under the planted logic fault
+     - once each
+     - under 0.1 each
    * - lynstage
      - loop, noise, ladder_ron, opamp_noise
      - 4, 2, 4 and 4 corners
@@ -342,17 +355,23 @@ the processes every second, so runs under a second show as under 0.1.
    * - mdac_core
      - settle
      - 4 corners
-     - 1.6
+     - 0.6
+   * - all
+     - every bench but the flow
+     - 
+     - 196.9
    * - all
      - every bench
-     -
-     - 198.5
+     - 
+     - 245.3
 
-The whole of ``.ci/run``, with the build, the tests, DRC, LVS and extraction, took 200 CPU minutes
-and 28 minutes on 8 cores. A repeat run gave the same figures in 205 CPU minutes, so the total
-varies by a few percent with the load. The stage is over its 40 CPU minutes at three corners by up to 2.1
-minutes when eight runs share the machine. What was tried is in the note "Stage CPU time" above.
-A 2-core machine would need about 100 minutes for the whole run.
+The whole of ``.ci/run`` took 69 minutes on 8 cores, most of it the flow on its one thread. Other
+jobs shared the machine for part of the run, which raises CPU minutes by a few percent. The
+benches are 245 CPU minutes, over the budget of 200 by the flow's 48. Every other bench together
+takes 197. A 2-core machine would need about 125 minutes, over the 120 that CI allows, so the flow
+has to become cheaper before CI can count on 2 cores (see "Flow took an hour of CPU"). The stage
+is over its 40 CPU minutes at three corners by up to 3.1 minutes, 0.5 of which are the model's
+block runs.
 
 Logic
 -----
@@ -389,9 +408,9 @@ Code fed the arithmetic directly
 Flow took an hour of CPU
    The logic is 7,616 cells on sky130hd (84,366 um2 of cells) with ``SYNTH_ARGS = -noabc``,
    mostly the three wide multipliers of the corrector and the Newton-Raphson step. On one thread
-   the stock flow took 59 CPU minutes (``make flow``): 45 in detailed routing, of which pin access
-   took 9.5 minutes each time the router started, and 11 in global routing, again mostly pin
-   access. A synthesis with ABC had not finished mapping after 10 minutes. A smaller logic (fewer
+   the stock flow took 59 CPU minutes in a first run beside other jobs and 48 in the CI run:
+   45 in detailed routing, of which pin access took 9.5 minutes each time the router started,
+   and 11 in global routing, again mostly pin access (first run, ``make flow``). A synthesis with ABC had not finished mapping after 10 minutes. A smaller logic (fewer
    fraction bits in 1/alpha, or one multiplier shared by the Newton-Raphson steps over more
    conversions) would cut it, and was not tried.
 

@@ -84,9 +84,9 @@ at every corner.
 | power | power.total_mw | at most 5 mW | 1.45 mW | tt | extracted core |
 | logic_bench | logic.failures | 0 | 0 | once | logic around the model |
 | logic_reset | logic.reset_unknowns | 0 | 0 | once | logic in Icarus |
-| flow_violations | flow.violations | 0 | FLOWVIOL | once | logic on sky130hd, routed |
-| flow_setup_slack | flow.setup_slack_ns | at least 0 ns | FLOWSETUP | slow and fast, 5% derate | logic on sky130hd, routed |
-| flow_hold_slack | flow.hold_slack_ns | at least 0 ns | FLOWHOLD | slow and fast, 5% derate | logic on sky130hd, routed |
+| flow_violations | flow.violations | 0 | 1 (open, see below) | once | logic on sky130hd, routed |
+| flow_setup_slack | flow.setup_slack_ns | at least 0 ns | 0.213 ns | slow and fast, 5% derate | logic on sky130hd, routed |
+| flow_hold_slack | flow.hold_slack_ns | at least 0 ns | 0.241 ns | slow and fast, 5% derate | logic on sky130hd, routed |
 | calmux_ron (project) | ladder_ron.ron_calmux_ohm | at most 1000 ohm | 107 ohm | tt, ss_hot, ss_cold, ff_cold | schematic |
 | prshort_ron (project) | settle.ron_prshort_ohm | at most 10 kohm | 4.19 kohm | tt, ss_hot, ss_cold, ff_cold | schematic |
 | opamp_load_noise (project) | opamp_noise.rload_share_pct | at least 2% | 4.96% | tt, ss_hot, ss_cold, ff_cold | opamp schematic |
@@ -104,7 +104,10 @@ as a 1:1 mirror) by the settle bench, `tests/faults/core_exit_track.patch` (feed
 on a track that sampling units use) by LVS, `tests/faults/ladder_segment_narrow.patch` (the middle
 ladder segment drawn at the 1.41 um width) by the model bench's SNDR, and
 `tests/faults/logic_mid_unhalved.patch` (the corrector subtracting beta_15 unhalved) by the logic
-bench. CPUNOTE
+bench. The flow ends with one
+routing marker, which stands open. The whole of `.ci/run` took 69 minutes on 8 cores and 245 CPU
+minutes in the benches, 48 of them in the flow, so it is over its budget of 200 and would not
+finish within 120 minutes on 2 cores. The design notes break this down by bench.
 
 ## Stage ports
 
