@@ -421,7 +421,7 @@ Routing marker on li1
 
 Logic bench bound
    The logic bench checks the corrected outputs against the known input within 8/alpha +
-   |D| 16/(16384 alpha) + 1 digitizer codes, at most 12 (0.75 input LSB) at full scale. The bound
+   abs(D) 16/(16384 alpha) + 1 digitizer codes, at most 12 (0.75 input LSB) at full scale. The bound
    comes from the code rounding (0.5), each jump's rounding (under 1, so beta_j - beta_15/2 is
    within 7.5 and beta_16 within 16) and the corrector's own rounding. The worst error seen is a
    quarter of it, and a one-conversion lag between code and decisions gives 191 failures.
