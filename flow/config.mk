@@ -35,3 +35,13 @@ export BUFFER_PORTS_ARGS = -inputs
 
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.6
+
+# Leave a site between cells, which halves the router's pin access time
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+# Keep nor2b_1 out of the netlist
+# The router reached the li1 output pin of one nor2b_1 with a via that
+# passed its own checks, but check_drc on the routed layout flagged it as an
+# li1 overlap too narrow (NS Metal), in the same place with and without
+# padding, and again after the net was routed afresh.
+export DONT_USE_CELLS += sky130_fd_sc_hd__nor2b_1
