@@ -369,55 +369,42 @@ The whole of ``.ci/run`` took 69 minutes on 8 cores, most of it the flow on its 
 jobs shared the machine for part of the run, which raises CPU minutes by a few percent. The
 benches are 245 CPU minutes, over the budget of 200 by the flow's 48. Every other bench together
 takes 197. A 2-core machine would need about 125 minutes, over the 120 that CI allows, so the flow
-has to become cheaper before CI can count on 2 cores (see "Flow took an hour of CPU"). The stage
-is over its 40 CPU minutes at three corners by up to 3.1 minutes, 0.5 of which are the model's
-block runs.
-
-Logic
------
-
-A 51-bit output vector read wrong
-   ngspice's Verilator shim reads output bit i with a 32-bit shift, so with one 51-bit output
-   the bits 32 to 50 came back wrong in a cosimulation test. The output is split into two ports
-   of under 32 bits each. Verilator keeps them in declaration order, so the d_cosim node list is
-   still the planned order, and the Makefile checks that order after every build.
-
-Reciprocal solved after calibration
-   The only clock is the strobe, high for 0.7 ns, so the engine does one Newton-Raphson step per
-   conversion. Conversions 64 to 67 run with valid low while 1/alpha is solved, and corrected
-   levels start at conversion 68. The stage bench places level V_k on conversion 68 + k.
-
-vlnggen took Verilator flags as its own
-   ``ngspice vlnggen`` needs ``--`` before the Verilator flags, and it names its output after the
-   first .v file, so the Makefile renames the library.
-
-Command decks ran on two threads
-   The stage deck first ran without ``set num_threads=1`` and took two cores. The stage bench's
-   deck now sets it, because signoff reserves one core for a command bench.
-
-Code fed the arithmetic directly
-   The residue code changes up to the strobe, yet it fed the correction multiplier and the
-   calibration adders directly, a 29 ns path at the slow corner that the code's 10 ns before the
-   strobe could not cover. The code and the count of ones are now captured at the strobe rise,
-   the calibration steps one edge later with a held count, and the first Newton-Raphson step
-   takes the last sum at that edge, so ready and valid come at the same conversions as before.
-   The corrected output settles from the held values within the period in which the next stage
-   reads it. The cosimulation tests, the logic bench and the reset test gave the same results
-   before and after.
-
-Flow took an hour of CPU
+has to become cheaper before CI can count on 2 cores (see "Flow took an hour of CPU
    The logic is 7,616 cells on sky130hd (84,366 um2 of cells) with ``SYNTH_ARGS = -noabc``,
    mostly the three wide multipliers of the corrector and the Newton-Raphson step. On one thread
-   the stock flow took 59 CPU minutes in a first run beside other jobs and 48 in the CI run:
-   45 in detailed routing, of which pin access took 9.5 minutes each time the router started,
-   and 11 in global routing, again mostly pin access (first run, ``make flow``). A synthesis with ABC had not finished mapping after 10 minutes. A smaller logic (fewer
-   fraction bits in 1/alpha, or one multiplier shared by the Newton-Raphson steps over more
-   conversions) would cut it, and was not tried.
+   the stock flow first took 59 CPU minutes: 45 in detailed routing, of which pin access took 9.5
+   minutes each time the router started, and 11 in global routing, again mostly pin access. One
+   site of padding between cells in detailed placement halved the pin access time, and the bench
+   took 31 CPU minutes in ``signoff sim signoff/lynstage.toml flow``. A synthesis with ABC had
+   not finished mapping after 10 minutes. A smaller logic (fewer fraction bits in 1/alpha, or one
+   multiplier shared by the Newton-Raphson steps over more conversions) would cut it further,
+   and was not tried.
 
 Routing marker on li1
-   The flow ends with one marker that check_drc finds on the routed layout and the detailed
-   router's own checks passed: an li1 notch (NS Metal) at a cell pin on one net. It stands open
-   in signoff/pending.
+   The detailed router reached the li1 output pin of one nor2b_1 with a via that passed its own
+   checks, but check_drc on the routed layout flagged an li1 notch (NS Metal) there, so the flow
+   ended with one violation. The marker came back in the same place after the net was routed
+   again and with the placement padded. The flow now keeps nor2b_1 out of the netlist, and the
+   routed layout is clean.
+
+Controls due 1.8 ns after the strobe fall
+   The calibration mux, swap and cal must settle before p1 rises, 1.8 ns after the strobe falls.
+   With the controls decoded from the count they missed by 3.05 ns at slow, and with registered
+   controls on the balanced clock tree (1.4 ns of latency) by 1.18 ns. The controls now leave
+   their registers directly, those 17 registers get a clock buffer of their own after the tree,
+   and their ports sit beside the strobe's. The slack is 0.21 ns at slow, the thinnest in the
+   logic.
+
+Reset seen as a path into the controls
+   rst_n to sel[13] showed -26.5 ns. The reset forces the controls of count 0, which the cleared
+   registers already hold, so releasing it never moves a control, and it is constrained as a
+   false path. Note that a simulator that starts registers unknown needs a reset edge or a strobe
+   fall before the controls are known, because the registers reset on the falling edge of rst_n.
+
+Flow redefines the clock
+   After global routing the stock flow creates the clock again from its period alone, which puts
+   the strobe fall at 25 ns for every later step. ``flow/post_grt.tcl`` sources the SDC again, and
+   the bench times the final layout with the committed SDC.
 
 Logic bench bound
    The logic bench checks the corrected outputs against the known input within 8/alpha +
