@@ -372,13 +372,13 @@ of -1.3% to +1.3% so that calibration has real mismatch to remove.
      - 0 of 200 checks
    * - routing and antenna violations after the stock flow (sky130hd)
      - 0
-     - 1 (an li1 notch on one net, open)
+     - 0
    * - worst setup slack, slow and fast corners, 5% derate
      - at least 0 ns
-     - 0.213 ns (slow, strobe fall to the cal output)
+     - 0.207 ns (slow, strobe fall to the cal output)
    * - worst hold slack, slow and fast corners, 5% derate
      - at least 0 ns
-     - 0.241 ns (fast)
+     - 0.238 ns (fast)
 
 The logic is constrained at the stage's own clock, a 50 ns strobe that is high for 0.7 ns, with
 port budgets taken from the phases: decisions valid from 24.5 ns until 0.5 ns after the strobe

@@ -307,27 +307,27 @@ figure is the one that its script prints.
    * - lynstage
      - stage
      - 4 corners, two transients and the model's block runs each
-     - 164.9 (41.9 tt, 38.7 ss_hot, 41.5 ss_cold, 43.1 ff_cold)
+     - 154.2 (39.3 tt, 36.1 ss_hot, 38.5 ss_cold, 40.5 ff_cold)
    * - lynstage
      - flow
      - once, one thread
-     - 48.4 (the flow's own count of its tools)
+     - 34.5 (the flow's own count of its tools)
    * - lynstage
      - offset
      - 30 seeded samples at tt
-     - 7.5
+     - 6.7
    * - lynstage
      - model
      - 4 corners, block runs and the model
-     - 7.4
+     - 6.8
    * - lynstage
      - model under the planted ladder fault
      - 4 corners
-     - 6.3
+     - 8.5
    * - lynstage
      - hd3
      - 4 corners
-     - 5.6
+     - 5.8
    * - lynstage
      - power
      - tt
@@ -335,11 +335,11 @@ figure is the one that its script prints.
    * - lynstage
      - settle
      - 4 corners
-     - 1.0
+     - 1.1
    * - lynstage
      - settle under the planted opamp fault
      - 4 corners
-     - 1.0
+     - 1.1
    * - lynstage
      - bootsw
      - 4 corners
@@ -355,30 +355,64 @@ figure is the one that its script prints.
    * - mdac_core
      - settle
      - 4 corners
-     - 0.6
+     - 1.3
    * - all
      - every bench but the flow
      - 
-     - 196.9
+     - 188.1
    * - all
      - every bench
      - 
-     - 245.3
+     - 222.6
 
-The whole of ``.ci/run`` took 69 minutes on 8 cores, most of it the flow on its one thread. Other
-jobs shared the machine for part of the run, which raises CPU minutes by a few percent. The
-benches are 245 CPU minutes, over the budget of 200 by the flow's 48. Every other bench together
-takes 197. A 2-core machine would need about 125 minutes, over the 120 that CI allows, so the flow
-has to become cheaper before CI can count on 2 cores (see "Flow took an hour of CPU
+The whole of ``.ci/run`` took 52 minutes on 8 cores, most of it the flow on its one thread. The
+benches are 222.6 CPU minutes, 22.6 over the budget of 200 because of the flow's 34.5. Every
+other bench together takes 188.1. A 2-core machine would need about 111 minutes for the benches,
+close to the 120 that CI allows, so the flow has to become cheaper before CI can count on 2 cores
+(see "Flow took an hour of CPU"). The stage is over its 40 CPU minutes at ff_cold by 0.5 minutes,
+which are the model's block runs.
+
+Logic
+-----
+
+A 51-bit output vector read wrong
+   ngspice's Verilator shim reads output bit i with a 32-bit shift, so with one 51-bit output
+   the bits 32 to 50 came back wrong in a cosimulation test. The output is split into two ports
+   of under 32 bits each. Verilator keeps them in declaration order, so the d_cosim node list is
+   still the planned order, and the Makefile checks that order after every build.
+
+Reciprocal solved after calibration
+   The only clock is the strobe, high for 0.7 ns, so the engine does one Newton-Raphson step per
+   conversion. Conversions 64 to 67 run with valid low while 1/alpha is solved, and corrected
+   levels start at conversion 68. The stage bench places level V_k on conversion 68 + k.
+
+vlnggen took Verilator flags as its own
+   ``ngspice vlnggen`` needs ``--`` before the Verilator flags, and it names its output after the
+   first .v file, so the Makefile renames the library.
+
+Command decks ran on two threads
+   The stage deck first ran without ``set num_threads=1`` and took two cores. The stage bench's
+   deck now sets it, because signoff reserves one core for a command bench.
+
+Code fed the arithmetic directly
+   The residue code changes up to the strobe, yet it fed the correction multiplier and the
+   calibration adders directly, a 29 ns path at the slow corner that the code's 10 ns before the
+   strobe could not cover. The code and the count of ones are now captured at the strobe rise,
+   the calibration steps one edge later with a held count, and the first Newton-Raphson step
+   takes the last sum at that edge, so ready and valid come at the same conversions as before.
+   The corrected output settles from the held values within the period in which the next stage
+   reads it. The cosimulation tests, the logic bench and the reset test gave the same results
+   before and after.
+
+Flow took an hour of CPU
    The logic is 7,616 cells on sky130hd (84,366 um2 of cells) with ``SYNTH_ARGS = -noabc``,
    mostly the three wide multipliers of the corrector and the Newton-Raphson step. On one thread
    the stock flow first took 59 CPU minutes: 45 in detailed routing, of which pin access took 9.5
    minutes each time the router started, and 11 in global routing, again mostly pin access. One
-   site of padding between cells in detailed placement halved the pin access time, and the bench
-   took 31 CPU minutes in ``signoff sim signoff/lynstage.toml flow``. A synthesis with ABC had
-   not finished mapping after 10 minutes. A smaller logic (fewer fraction bits in 1/alpha, or one
-   multiplier shared by the Newton-Raphson steps over more conversions) would cut it further,
-   and was not tried.
+   site of padding between cells in detailed placement halved the pin access time, and the flow
+   took 34.5 CPU minutes in the CI run. A synthesis with ABC had not finished mapping after 10
+   minutes. A smaller logic (fewer fraction bits in 1/alpha, or one multiplier shared by the
+   Newton-Raphson steps over more conversions) would cut it further, and was not tried.
 
 Routing marker on li1
    The detailed router reached the li1 output pin of one nor2b_1 with a via that passed its own
@@ -392,7 +426,7 @@ Controls due 1.8 ns after the strobe fall
    With the controls decoded from the count they missed by 3.05 ns at slow, and with registered
    controls on the balanced clock tree (1.4 ns of latency) by 1.18 ns. The controls now leave
    their registers directly, those 17 registers get a clock buffer of their own after the tree,
-   and their ports sit beside the strobe's. The slack is 0.21 ns at slow, the thinnest in the
+   and their ports sit beside the strobe's. The slack is 0.207 ns at slow, the thinnest in the
    logic.
 
 Reset seen as a path into the controls

@@ -63,8 +63,9 @@ run signoff/lynstage.toml` and `signoff run signoff/mdac_core.toml`, whole). "Ex
 that the MDAC core was simulated from its extracted layout and every other block from its
 schematic with estimated wire loads. "Model" means the real-number model with the parameters of
 its block simulations at the same corner. Stage and model figures are taken after calibration,
-and the others with no calibration. A figure is the worst over the corners listed. Both runs end
-in SIGNOFF OPEN, because the rows in `signoff/pending` stand open. The datasheet has every figure
+and the others with no calibration. A figure is the worst over the corners listed. The stage's run ends
+in SIGNOFF PASS, and the core's in SIGNOFF OPEN, because its row core_settling stands in
+`signoff/pending`. The datasheet has every figure
 at every corner.
 
 | row | figure | limit | result | corners | source |
@@ -84,9 +85,9 @@ at every corner.
 | power | power.total_mw | at most 5 mW | 1.45 mW | tt | extracted core |
 | logic_bench | logic.failures | 0 | 0 | once | logic around the model |
 | logic_reset | logic.reset_unknowns | 0 | 0 | once | logic in Icarus |
-| flow_violations | flow.violations | 0 | 1 (open, see below) | once | logic on sky130hd, routed |
-| flow_setup_slack | flow.setup_slack_ns | at least 0 ns | 0.213 ns | slow and fast, 5% derate | logic on sky130hd, routed |
-| flow_hold_slack | flow.hold_slack_ns | at least 0 ns | 0.241 ns | slow and fast, 5% derate | logic on sky130hd, routed |
+| flow_violations | flow.violations | 0 | 0 | once | logic on sky130hd, routed |
+| flow_setup_slack | flow.setup_slack_ns | at least 0 ns | 0.207 ns | slow and fast, 5% derate | logic on sky130hd, routed |
+| flow_hold_slack | flow.hold_slack_ns | at least 0 ns | 0.238 ns | slow and fast, 5% derate | logic on sky130hd, routed |
 | calmux_ron (project) | ladder_ron.ron_calmux_ohm | at most 1000 ohm | 107 ohm | tt, ss_hot, ss_cold, ff_cold | schematic |
 | prshort_ron (project) | settle.ron_prshort_ohm | at most 10 kohm | 4.19 kohm | tt, ss_hot, ss_cold, ff_cold | schematic |
 | opamp_load_noise (project) | opamp_noise.rload_share_pct | at least 2% | 4.96% | tt, ss_hot, ss_cold, ff_cold | opamp schematic |
@@ -104,10 +105,9 @@ as a 1:1 mirror) by the settle bench, `tests/faults/core_exit_track.patch` (feed
 on a track that sampling units use) by LVS, `tests/faults/ladder_segment_narrow.patch` (the middle
 ladder segment drawn at the 1.41 um width) by the model bench's SNDR, and
 `tests/faults/logic_mid_unhalved.patch` (the corrector subtracting beta_15 unhalved) by the logic
-bench. The flow ends with one
-routing marker, which stands open. The whole of `.ci/run` took 69 minutes on 8 cores and 245 CPU
-minutes in the benches, 48 of them in the flow, so it is over its budget of 200 and would not
-finish within 120 minutes on 2 cores. The design notes break this down by bench.
+bench. The whole of `.ci/run` took 52 minutes on 8 cores and 222.6 CPU
+minutes in the benches, 34.5 of them in the logic's flow, so it is over its budget of 200.
+The design notes break this down by bench.
 
 ## Stage ports
 
