@@ -52,7 +52,11 @@ def linearity(ramp, codes):
 
 def unit_sigma():
     """Relative sigma of one 50 fF unit from the kit's MIM mismatch term."""
+    if not os.environ.get("PDK_ROOT"):
+        raise SystemExit("model_records: PDK_ROOT is not set")
     path = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/continuous/models_global.spice"
+    if not path.is_file():
+        raise SystemExit(f"model_records: {path} is missing")
     match = re.search(r"sw_mm_cmim\s*=\s*([0-9.eE+-]+)", path.read_text())
     if not match:
         raise SystemExit(f"model_records: no sw_mm_cmim in {path}")
