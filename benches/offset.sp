@@ -58,12 +58,13 @@ xloaddb db vdd 0 logic_load
 
 * bisect the trip point, reading the decision of the second period at 90 ns
 * The first period gives each decision a realistic history of reset and pr.
+* Eight halvings of +-64 mV leave the offset within 0.25 mV.
 .control
 save d db
 let lo = -0.064
 let hi = 0.064
 let step = 0
-while step < 10
+while step < 8
   let mid = (lo + hi) / 2
   alterparam vin = $&mid
   reset

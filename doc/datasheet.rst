@@ -127,6 +127,11 @@ swap set, so unit 16 takes the place of unit 15. The engine then forms the prefi
 alpha and solves 1/alpha in four Newton-Raphson steps. Calibration takes 64 conversions, 3.2 us at
 20 MS/s, and has to run again after a change of supply or temperature that moves alpha.
 
+1/alpha has 18 fraction bits. Over alpha from 1.3 to 1.8 it is within 5.7e-6 of the exact value,
+which moves a full-scale output by at most 0.05 digitizer codes (0.003 LSB). The corrector's
+multiplier also forms the Newton-Raphson products while no output is valid, so the logic holds two
+multipliers.
+
 Real-number model
 -----------------
 

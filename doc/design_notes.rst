@@ -405,14 +405,36 @@ Code fed the arithmetic directly
    before and after.
 
 Flow took an hour of CPU
-   The logic is 7,616 cells on sky130hd (84,366 um2 of cells) with ``SYNTH_ARGS = -noabc``,
+   The logic was 7,616 cells on sky130hd (84,366 um2 of cells) with ``SYNTH_ARGS = -noabc``,
    mostly the three wide multipliers of the corrector and the Newton-Raphson step. On one thread
    the stock flow first took 59 CPU minutes: 45 in detailed routing, of which pin access took 9.5
    minutes each time the router started, and 11 in global routing, again mostly pin access. One
    site of padding between cells in detailed placement halved the pin access time, and the flow
-   took 34.5 CPU minutes in the CI run. A synthesis with ABC had not finished mapping after 10
-   minutes. A smaller logic (fewer fraction bits in 1/alpha, or one multiplier shared by the
-   Newton-Raphson steps over more conversions) would cut it further, and was not tried.
+   took 34.5 CPU minutes in a CI run. A synthesis with ABC had not finished mapping after 10
+   minutes.
+
+Smaller logic
+   1/alpha now has 18 fraction bits in place of 24, which moves a full-scale output by at most
+   0.05 digitizer codes, and the corrector's multiplier forms the Newton-Raphson product of x and
+   2 - alpha x while no output is valid, so two multipliers remain of three. The logic is 5,242
+   cells (55,800 um2). The cosimulation tests, the logic bench and the reset test pass as before,
+   and the planted corrector fault still gives 192 failures. 16 fraction bits gave 5,015 cells
+   and a 0.015 LSB error, and Booth multipliers (``synth -booth``) 6,746 cells.
+
+Routing passes
+   Trials of the flow on the smaller logic, several at once on one machine:
+
+   - Placement density 0.45 in place of 0.6 cut the first detailed-routing pass from about 2,100
+     violations to 1,700. A utilization of 30% in place of 40% changed nothing more.
+   - Global-routing adjustments of 0.5 on met1 and 0.3 on met2 (0.2 elsewhere, the platform's
+     value) cut it to about 1,260, but the passes took as long, so the platform's value stays.
+   - Five runs out of six ended detailed routing with one or two antenna violations, and the
+     diodes then cost a second pin access and routing pass, 5 to 7 CPU minutes. Jumpers with a
+     30% margin after global routing did not prevent it; diodes with a 50% margin did, in both
+     runs that had them.
+   - Detailed routing now takes the access points that global routing found
+     (``-no_pin_access``), which saves one pin access of 3 to 4 CPU minutes.
+   - Two sites of padding saved nothing over one.
 
 Routing marker on li1
    The detailed router reached the li1 output pin of one nor2b_1 with a via that passed its own
@@ -528,6 +550,15 @@ Stage CPU time, second look
    2 ns step limit, 159 s with vntol = 10 uV and 193 s with gear integration. None was taken,
    because none saved more than the spread between runs. The CPU minutes of a run depend on the
    load: the same tt run took 38.7 CPU minutes beside five other runs and 53.2 beside twelve.
+
+Short benches trimmed
+   The offset bench bisects the trip point in eight halvings of +-64 mV in place of ten, which
+   leaves each offset within 0.25 mV; the 3-sigma figure at tt went from 20.282 to 20.287 mV
+   (``signoff sim signoff/lynstage.toml offset --corner tt``, 30 samples). The skew deck runs on
+   KLU, which left the skew at 86.23 ps at tt and -97.66 ps at ff_cold (model bench, extracted
+   core) and took about a third less time. Most of what remains of the skew deck is ngspice reading
+   the whole stage, about 25 s a run, because every kit transistor brings its own copy of its
+   binned models.
 
 Unit errors set with alter
    The first cut scaled the drawn size of each unit by (1 + e_k), which erased the capacitor

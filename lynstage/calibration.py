@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-FRAC = 24
+FRAC = 18
 RECIP_MAX = (1 << (FRAC + 2)) - 1
 CONVERSIONS = 64
 SOLVE_CONVERSIONS = 4

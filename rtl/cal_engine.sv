@@ -1,20 +1,21 @@
 // Calibration engine
 
 module cal_engine #(
-    parameter int FRAC = 24
+    parameter int FRAC = 18
 ) (
     input  logic               strobe,
     input  logic               rst_n,
     input  logic [6:0]         count,
     input  logic signed [11:0] code,
     input  logic [3:0]         ones,
+    input  logic signed [2*FRAC+11:0] lent,
     output logic signed [18:0] beta_ones,
     output logic signed [18:0] beta_mid,
+    output logic signed [FRAC+7:0] error,
     output logic [FRAC+1:0]    recip,
     output logic               ready
 );
 
-  localparam logic [FRAC+1:0] HALF = 1 << (FRAC - 1);
   localparam logic signed [FRAC+10:0] RECIP_MAX = (1 <<< (FRAC + 2)) - 1;
 
   logic [6:0]         held_count;
@@ -38,24 +39,27 @@ module cal_engine #(
   assign jump   = diff + 14'(code);
 
   // Newton-Raphson step x(2 - alpha x), alpha = beta_total / 2^15
-  function automatic logic [FRAC+1:0] newton(input logic signed [18:0] total,
-                                             input logic [FRAC+1:0] x);
-    logic signed [FRAC+2:0]    x_signed;
-    logic signed [FRAC+21:0]   product;
-    logic signed [FRAC+7:0]    error;
-    logic signed [2*FRAC+11:0] next;
-    logic signed [FRAC+10:0]   scaled;
-    begin
-      x_signed = $signed({1'b0, x});
-      product  = (FRAC+22)'(total) * (FRAC+22)'(x_signed);
-      error    = (FRAC+8)'(2 <<< FRAC) - (FRAC+8)'(product >>> 15);
-      next     = (2*FRAC+12)'(x_signed) * (2*FRAC+12)'(error);
-      scaled   = (FRAC+11)'(next >>> FRAC);
-      if (scaled < 0) newton = '0;
-      else if (scaled > RECIP_MAX) newton = '1;
-      else newton = scaled[FRAC+1:0];
-    end
-  endfunction
+  // The engine forms the error 2 - alpha x. The corrector's multiplier, idle
+  // until the solve ends, lends the product x times the error.
+  logic signed [FRAC+21:0] product;
+  logic signed [FRAC+10:0] scaled;
+  logic [FRAC+1:0]         first, next;
+
+  assign product = (FRAC+22)'(beta_total) * (FRAC+22)'($signed({1'b0, recip}));
+  assign error   = (FRAC+8)'(2 <<< FRAC) - (FRAC+8)'(product >>> 15);
+  assign scaled  = (FRAC+11)'(lent >>> FRAC);
+
+  always_comb begin
+    if (scaled < 0) next = '0;
+    else if (scaled > RECIP_MAX) next = '1;
+    else next = scaled[FRAC+1:0];
+  end
+
+  // First step from x = 1/2, only shifts and adds
+  logic signed [FRAC+7:0] error_half;
+
+  assign error_half = (FRAC+8)'(2 <<< FRAC) - (FRAC+8)'((FRAC+22)'(beta_last) <<< (FRAC - 16));
+  assign first      = (error_half < 0) ? '0 : (FRAC+2)'(error_half >>> 1);
 
   // Accumulate A - B - B + A over each step
   assign beta_step = (step == 4'd0) ? '0 : beta[step];
@@ -93,7 +97,7 @@ module cal_engine #(
       solved <= '0;
       ready  <= 1'b0;
     end else if (count[6] && !ready) begin
-      recip  <= (solved == 3'd0) ? newton(beta_last, HALF) : newton(beta_total, recip);
+      recip  <= (solved == 3'd0) ? first : next;
       solved <= solved + 3'd1;
       ready  <= solved == 3'd3;
     end

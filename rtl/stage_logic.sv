@@ -15,13 +15,15 @@ module stage_logic (
     output logic               cal
 );
 
-  localparam int FRAC = 24;
+  localparam int FRAC = 18;
 
   logic [6:0]         count;
   logic [3:0]         ones, held_ones;
   logic signed [11:0] held_code;
   logic signed [18:0] beta_ones, beta_mid;
   logic [FRAC+1:0]    recip;
+  logic signed [FRAC+7:0]    error;
+  logic signed [2*FRAC+11:0] lent;
   logic               ready;
 
   // Count the thermometer code
@@ -50,12 +52,12 @@ module stage_logic (
 
   cal_engine #(.FRAC(FRAC)) engine (
       .strobe, .rst_n, .count, .code(held_code), .ones(held_ones), .beta_ones, .beta_mid,
-      .recip, .ready
+      .lent, .error, .recip, .ready
   );
 
   corrector #(.FRAC(FRAC)) correct (
       .strobe, .rst_n, .ready, .active(cal), .code(held_code), .beta_ones, .beta_mid, .recip,
-      .corrected, .valid, .cal_done
+      .error, .lent, .corrected, .valid, .cal_done
   );
 
 endmodule

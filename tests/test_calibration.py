@@ -21,7 +21,7 @@ def test_jumps_recovered_exactly(jumps):
     assert [j / 2 for j in cal.jumps2] == jumps
     assert list(cal.beta) == [0] + list(np.cumsum(jumps))
     assert cal.alpha == sum(jumps) / 16384
-    assert abs(cal.recip_value * cal.alpha - 1) < 1e-6
+    assert abs(cal.recip_value * cal.alpha - 1) < 2.0 ** -calibration.FRAC * 2
     print(f"alpha = {cal.alpha:.6f}, 1/alpha = {cal.recip_value:.8f}")
 
 
@@ -82,7 +82,7 @@ def test_reciprocal_accuracy():
         exact = calibration.ALPHA_SCALE / total
         worst = max(worst, abs(calibration.reciprocal(total) / (1 << calibration.FRAC) / exact - 1))
     print(f"\nworst relative error of 1/alpha, 1.3 to 1.8: {worst:.2e}")
-    assert worst < 1e-6
+    assert worst < 2.0 ** -calibration.FRAC * 2
 
     # Three steps from 1/2 are not enough at alpha = 1.3
     total = int(1.3 * calibration.ALPHA_SCALE)
