@@ -5,9 +5,6 @@
 .include $ROOT/cells/stage.sp
 .include $ROOT/benches/next_stage.sp
 
-* KLU cut the time and left the skew within 0.05 ps at tt and ff_cold
-.options klu
-
 * supplies, references and ladder feeds, 50 ohm each
 vvdd vdd 0 {vdd}
 vvrefp vrefp_src 0 {vrefp}

@@ -380,16 +380,16 @@ of -1.3% to +1.3% so that calibration has real mismatch to remove.
      - 0
    * - worst setup slack, slow and fast corners, 5% derate
      - at least 0 ns
-     - 0.207 ns (slow, strobe fall to the cal output)
+     - 0.239 ns (slow, strobe fall to the cal output)
    * - worst hold slack, slow and fast corners, 5% derate
      - at least 0 ns
-     - 0.238 ns (fast)
+     - 0.233 ns (fast)
 
 The logic is constrained at the stage's own clock, a 50 ns strobe that is high for 0.7 ns, with
 port budgets taken from the phases: decisions valid from 24.5 ns until 0.5 ns after the strobe
 rise, the code captured at the strobe rise, and the calibration mux, swap and cal due 1.8 ns after
 the strobe fall, before p1 rises. The short output budget is the tight one, so the clock period
-itself leaves the arithmetic tens of nanoseconds of margin. The flow gives 7,616 cells on
+itself leaves the arithmetic tens of nanoseconds of margin. The flow gives 5,242 cells on
 sky130hd.
 
 Long records
@@ -409,13 +409,15 @@ core. Their figures are not judged by signoff and are recorded here as they came
        model_lsb was 0.148 LSB.
    * - model linearity over a ramp of 64 points an LSB, noise off (``make model-linearity``,
        ss_hot, model)
-     - DNL within 0.078 LSB and INL within 0.102 LSB of a best-fit line, no missing codes
+     - DNL within 0.078 LSB and INL within 0.101 LSB of a best-fit line, no missing codes
    * - model over 100 seeds of unit mismatch at the kit's sigma of 0.094% for a 50 fF unit,
        noise off (``make model-mismatch``, tt, model)
-     - error_lsb at most 0.119 LSB (mean 0.059), no seed over 1 LSB
+     - error_lsb at most 0.119 LSB (mean 0.060), no seed over 1 LSB
 
-The pr-low run was made before the logic's code register was added, which leaves every output of
-the logic unchanged in the cosimulation tests.
+The pr-low run was made before the logic's code register was added and before 1/alpha went from
+24 to 18 fraction bits. The register leaves every output of the logic unchanged in the
+cosimulation tests, and the shorter reciprocal left every stage figure of the CI run unchanged in
+its fourth decimal.
 
 Each block's shortest bench was also run once at the crossings of the specification's ranges
 (slow and cold, fast and hot at 1.7 V, and the passives against the transistors), with every row

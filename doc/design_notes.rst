@@ -448,7 +448,7 @@ Controls due 1.8 ns after the strobe fall
    With the controls decoded from the count they missed by 3.05 ns at slow, and with registered
    controls on the balanced clock tree (1.4 ns of latency) by 1.18 ns. The controls now leave
    their registers directly, those 17 registers get a clock buffer of their own after the tree,
-   and their ports sit beside the strobe's. The slack is 0.207 ns at slow, the thinnest in the
+   and their ports sit beside the strobe's. The slack is 0.239 ns at slow, the thinnest in the
    logic.
 
 Reset seen as a path into the controls
@@ -554,11 +554,15 @@ Stage CPU time, second look
 Short benches trimmed
    The offset bench bisects the trip point in eight halvings of +-64 mV in place of ten, which
    leaves each offset within 0.25 mV; the 3-sigma figure at tt went from 20.282 to 20.287 mV
-   (``signoff sim signoff/lynstage.toml offset --corner tt``, 30 samples). The skew deck runs on
-   KLU, which left the skew at 86.23 ps at tt and -97.66 ps at ff_cold (model bench, extracted
-   core) and took about a third less time. Most of what remains of the skew deck is ngspice reading
-   the whole stage, about 25 s a run, because every kit transistor brings its own copy of its
-   binned models.
+   (CI run, 30 samples).
+
+Skew deck kept off KLU
+   With KLU the skew deck took about a third less time and gave the same skew at tt, ss_cold and
+   ff_cold, but at ss_hot it moved from -61.7 to -76.7 ps (CI run, extracted core), because the
+   MDAC's sampling instant on the rising slope moved by 19 ps. The fitted held value there is
+   sensitive to where the time points fall, by about 1 mV, so the deck stays on the solver with
+   which its figures were checked. Most of the deck's time is ngspice reading the whole stage,
+   about 25 s a run, because every kit transistor brings its own copy of its binned models.
 
 Unit errors set with alter
    The first cut scaled the drawn size of each unit by (1 + e_k), which erased the capacitor

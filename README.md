@@ -86,8 +86,8 @@ at every corner.
 | logic_bench | logic.failures | 0 | 0 | once | logic around the model |
 | logic_reset | logic.reset_unknowns | 0 | 0 | once | logic in Icarus |
 | flow_violations | flow.violations | 0 | 0 | once | logic on sky130hd, routed |
-| flow_setup_slack | flow.setup_slack_ns | at least 0 ns | 0.207 ns | slow and fast, 5% derate | logic on sky130hd, routed |
-| flow_hold_slack | flow.hold_slack_ns | at least 0 ns | 0.238 ns | slow and fast, 5% derate | logic on sky130hd, routed |
+| flow_setup_slack | flow.setup_slack_ns | at least 0 ns | 0.239 ns | slow and fast, 5% derate | logic on sky130hd, routed |
+| flow_hold_slack | flow.hold_slack_ns | at least 0 ns | 0.233 ns | slow and fast, 5% derate | logic on sky130hd, routed |
 | calmux_ron (project) | ladder_ron.ron_calmux_ohm | at most 1000 ohm | 107 ohm | tt, ss_hot, ss_cold, ff_cold | schematic |
 | prshort_ron (project) | settle.ron_prshort_ohm | at most 10 kohm | 4.19 kohm | tt, ss_hot, ss_cold, ff_cold | schematic |
 | opamp_load_noise (project) | opamp_noise.rload_share_pct | at least 2% | 4.96% | tt, ss_hot, ss_cold, ff_cold | opamp schematic |
