@@ -307,35 +307,35 @@ figure is the one that its script prints.
    * - lynstage
      - stage
      - 4 corners, two transients and the model's block runs each
-     - 154.2 (39.3 tt, 36.1 ss_hot, 38.5 ss_cold, 40.5 ff_cold)
+     - 199.8 (50.2 tt, 46.7 ss_hot, 50.7 ss_cold, 52.1 ff_cold)
    * - lynstage
      - flow
      - once, one thread
-     - 34.5 (the flow's own count of its tools)
-   * - lynstage
-     - offset
-     - 30 seeded samples at tt
-     - 6.7
+     - 23.5 (the flow's own count of its tools)
    * - lynstage
      - model
      - 4 corners, block runs and the model
-     - 6.8
+     - 10.5
    * - lynstage
-     - model under the planted ladder fault
-     - 4 corners
-     - 8.5
+     - offset
+     - 30 seeded samples at tt
+     - 8.4
    * - lynstage
      - hd3
      - 4 corners
-     - 5.8
+     - 7.4
+   * - lynstage
+     - model under the planted ladder fault
+     - 4 corners
+     - 7.3
    * - lynstage
      - power
      - tt
-     - 2.4
+     - 3.3
    * - lynstage
      - settle
      - 4 corners
-     - 1.1
+     - 1.4
    * - lynstage
      - settle under the planted opamp fault
      - 4 corners
@@ -343,7 +343,7 @@ figure is the one that its script prints.
    * - lynstage
      - bootsw
      - 4 corners
-     - 0.2
+     - 0.3
    * - lynstage
      - logic, and under the planted logic fault
      - once each
@@ -355,22 +355,37 @@ figure is the one that its script prints.
    * - mdac_core
      - settle
      - 4 corners
-     - 1.3
+     - 0.9
    * - all
      - every bench but the flow
      - 
-     - 188.1
+     - 240.4
    * - all
      - every bench
      - 
-     - 222.6
+     - 263.9
 
-The whole of ``.ci/run`` took 52 minutes on 8 cores, most of it the flow on its one thread. The
-benches are 222.6 CPU minutes, 22.6 over the budget of 200 because of the flow's 34.5. Every
-other bench together takes 188.1. A 2-core machine would need about 111 minutes for the benches,
-close to the 120 that CI allows, so the flow has to become cheaper before CI can count on 2 cores
-(see "Flow took an hour of CPU"). The stage is over its 40 CPU minutes at ff_cold by 0.5 minutes,
-which are the model's block runs.
+The whole of ``.ci/run`` took 43 minutes on 8 cores. The benches took 263.9 CPU minutes, 63.9 over
+the budget of 200, and the stage took 46.7 to 52.1 a corner, over its 40 at every corner. The
+benches are not over because they do more work than before but because the same work took more
+CPU time on this day's machine:
+
+- Against the CI run of the revision before the smaller logic (222.6 CPU minutes), the flow fell
+  from 34.5 to 23.5 and the offset bench runs a fifth fewer transients. The stage's analog decks
+  are the same, yet each stage transient took 22.8 to 25.5 CPU minutes here against 17.6 to 19.8
+  then.
+- A CI run of this revision with KLU in the skew deck, an hour earlier, took 226.6 CPU minutes in
+  the benches: 175.6 in the stage (20.1 to 22.4 a transient), 19.2 in the flow, 6.1 in the model
+  bench and 4.8 in the model fault.
+- A 20-period trial of the tt stage deck took 139 to 164 s of analysis earlier the same day with
+  two to five other runs on the machine, and 166 s with nothing else running after this CI run.
+- An earlier trial found the same tt stage run at 38.7 CPU minutes beside five other runs and
+  53.2 beside twelve (see "Stage CPU time, second look").
+
+So a CPU minute here varies by a fifth or more with the load and the day. The stage alone took
+154.2, 175.6 and 199.8 CPU minutes in these three runs for the same decks, and everything else
+68.4 before the smaller logic and 51.0 and 64.1 after it. The budget stays unmet in this run and
+is written down here as measured.
 
 Logic
 -----
@@ -435,6 +450,9 @@ Routing passes
    - Detailed routing now takes the access points that global routing found
      (``-no_pin_access``), which saves one pin access of 3 to 4 CPU minutes.
    - Two sites of padding saved nothing over one.
+
+   With these the flow took 18.6 CPU minutes in a trial and 19.2 and 23.5 in the two CI runs of
+   this revision, with no routing or antenna violation and the same slack.
 
 Routing marker on li1
    The detailed router reached the li1 output pin of one nor2b_1 with a via that passed its own

@@ -141,7 +141,8 @@ Third round: the drawn core, the model and the CPU budget
        short bench.
      - The stage bench prints its CPU minutes at every corner, and the design notes record every
        bench's CPU minutes from the CI run. The model's sndr row comes from the short model
-       bench, and the planted model fault aims at it.
+       bench, and the planted model fault aims at it. The budget is not met: the final CI run
+       took 263.9 CPU minutes in the benches, and the design notes say why.
    * - T2
      - Unit errors written as 50 fF x (1 + e_k) erased the capacitor corner of the sampling units
        and left it on the feedback units, so alpha fell to about 1.25 at ss_hot.

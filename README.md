@@ -33,8 +33,8 @@ make test       # builds the logic and runs the tests
 ```
 
 `make stage` builds the logic and the layout, then runs `signoff sim signoff/lynstage.toml stage
---corner tt`: two transients of the whole stage side by side, which take about 20 CPU minutes
-each, and the model at the same 64 levels on the parameters of its block simulations. `make
+--corner tt`: two transients of the whole stage side by side, which take 18 to 26 CPU minutes
+each by the machine's load, and the model at the same 64 levels on the parameters of its block simulations. `make
 signoff` runs every check of the stage configuration at every corner, and `.ci/run` does the
 whole of CI, including `signoff run signoff/mdac_core.toml` on the drawn core. Outside CI, `make
 crossings` runs the short benches at the crossings of the specification's ranges, `make pr-low`,
@@ -105,9 +105,10 @@ as a 1:1 mirror) by the settle bench, `tests/faults/core_exit_track.patch` (feed
 on a track that sampling units use) by LVS, `tests/faults/ladder_segment_narrow.patch` (the middle
 ladder segment drawn at the 1.41 um width) by the model bench's SNDR, and
 `tests/faults/logic_mid_unhalved.patch` (the corrector subtracting beta_15 unhalved) by the logic
-bench. The whole of `.ci/run` took 52 minutes on 8 cores and 222.6 CPU
-minutes in the benches, 34.5 of them in the logic's flow, so it is over its budget of 200.
-The design notes break this down by bench.
+bench. The whole of `.ci/run` took 43 minutes on 8 cores and 263.9 CPU
+minutes in the benches, 23.5 of them in the logic's flow, so it is over its budget of 200.
+The stage's unchanged transients alone took 154.2 to 199.8 CPU minutes in three CI runs on one
+day, as the machine's speed changed; the design notes break this down by bench.
 
 ## Stage ports
 
