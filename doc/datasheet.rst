@@ -127,8 +127,9 @@ swap set, so unit 16 takes the place of unit 15. The engine then forms the prefi
 alpha and solves 1/alpha in four Newton-Raphson steps. Calibration takes 64 conversions, 3.2 us at
 20 MS/s, and has to run again after a change of supply or temperature that moves alpha.
 
-1/alpha has 18 fraction bits. Over alpha from 1.3 to 1.8 it is within 5.7e-6 of the exact value,
-which moves a full-scale output by at most 0.05 digitizer codes (0.003 LSB). The corrector's
+1/alpha has 18 fraction bits. Over alpha from 1.3 to 1.8 it is within 5.6e-6 of the exact value
+(the engine's arithmetic in ``lynstage/calibration.py``, test ``test_reciprocal_accuracy``), which
+moves a full-scale output by at most 0.05 digitizer codes (0.003 LSB). The corrector's
 multiplier also forms the Newton-Raphson products while no output is valid, so the logic holds two
 multipliers.
 
@@ -389,8 +390,8 @@ The logic is constrained at the stage's own clock, a 50 ns strobe that is high f
 port budgets taken from the phases: decisions valid from 24.5 ns until 0.5 ns after the strobe
 rise, the code captured at the strobe rise, and the calibration mux, swap and cal due 1.8 ns after
 the strobe fall, before p1 rises. The short output budget is the tight one, so the clock period
-itself leaves the arithmetic tens of nanoseconds of margin. The flow gives 5,242 cells on
-sky130hd.
+itself leaves the arithmetic tens of nanoseconds of margin. The flow's synthesis gives 5,405 cells
+on sky130hd in the CI run.
 
 Long records
 ------------

@@ -431,10 +431,13 @@ Flow took an hour of CPU
 Smaller logic
    1/alpha now has 18 fraction bits in place of 24, which moves a full-scale output by at most
    0.05 digitizer codes, and the corrector's multiplier forms the Newton-Raphson product of x and
-   2 - alpha x while no output is valid, so two multipliers remain of three. The logic is 5,242
-   cells (55,800 um2). The cosimulation tests, the logic bench and the reset test pass as before,
-   and the planted corrector fault still gives 192 failures. 16 fraction bits gave 5,015 cells
-   and a 0.015 LSB error, and Booth multipliers (``synth -booth``) 6,746 cells.
+   2 - alpha x while no output is valid, so two multipliers remain of three. The flow's synthesis
+   in the CI run gives 5,405 cells (55,300 um2). The cosimulation tests, the logic bench and the
+   reset test pass as before, and the planted corrector fault still gives 192 failures. In
+   ``flow/run.py`` trials, 16 fraction bits gave 5,015 cells against 5,242 on a first form of the
+   change, with a 0.015 LSB error; on the final form Booth multipliers (``synth -booth``) gave
+   6,746 cells and ABC's area script 6,795; a synthesis without ``-noabc`` had again not finished
+   mapping after 10 minutes.
 
 Routing passes
    Trials of the flow on the smaller logic, several at once on one machine:
@@ -581,6 +584,19 @@ Skew deck kept off KLU
    sensitive to where the time points fall, by about 1 mV, so the deck stays on the solver with
    which its figures were checked. Most of the deck's time is ngspice reading the whole stage,
    about 25 s a run, because every kit transistor brings its own copy of its binned models.
+
+Stage CPU time, third look
+   Trials of 20 periods of the tt stage deck, two at a time, standalone ngspice:
+
+   - ``.options bypass=1`` took 23% less analysis time in a trial, but in ``signoff sim`` runs at
+     the four corners it took as long as the CI's transients and moved error_lsb at tt from 0.106
+     to 0.071 LSB, shift_lsb at tt and ss_cold by 0.0625 LSB and model_lsb at tt from 0.024 to
+     0.065 LSB, far over the 0.02 LSB allowed for a solver setting. Not taken.
+   - ``itl4=25`` gave the same iterations and time points to the last one.
+   - Digitizer sines of 1 nV in place of 1 uV gave 24,500 iterations against 24,590 and no time
+     saved.
+   - A profile showed about 25 s of each stage run spent reading the netlist, mostly in the kit's
+     per-instance binned models, and the logic's library under 0.1% of the time.
 
 Unit errors set with alter
    The first cut scaled the drawn size of each unit by (1 + e_k), which erased the capacitor
