@@ -6,7 +6,7 @@ CONFIG := signoff/lynstage.toml
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all logic model logic-bench test stage signoff layout layout-png flow crossings clean \
-	pr-low model-linearity model-mismatch datasheet
+	pr-low stage-mismatch model-linearity model-mismatch datasheet
 
 all: logic layout
 
@@ -77,6 +77,11 @@ pr-low: logic layout
 	signoff sim $(RECORDS) stage_pr_low --corner ss_hot --out build/records/pr_low \
 	    | tee build/records/pr_low.log
 
+stage-mismatch: logic layout
+	mkdir -p build/records
+	signoff sim $(RECORDS) stage_mismatch --corner tt,ss_hot --samples 6 --out build/records/stage_mismatch \
+	    | tee build/records/stage_mismatch.log
+
 model-linearity: logic layout
 	mkdir -p build/records
 	signoff sim $(RECORDS) model_linearity --corner ss_hot --out build/records/linearity \
@@ -84,7 +89,7 @@ model-linearity: logic layout
 
 model-mismatch: logic layout
 	mkdir -p build/records
-	signoff sim $(RECORDS) model_mismatch --corner tt --out build/records/mismatch \
+	signoff sim $(RECORDS) model_mismatch --corner tt,ss_hot --out build/records/mismatch \
 	    | tee build/records/mismatch.log
 
 # datasheet plots from the last signoff run and the long records

@@ -41,6 +41,7 @@ def main():
         sys.exit("model: the sine's conversions are not all valid and calibrated")
     print(f"sndr_db = {figures.sndr_db(corrected, CYCLES):.2f}")
     print(f"sfdr_db = {figures.sfdr_db(corrected, CYCLES):.2f}")
+    print(f"sndr_output_db = {figures.sndr_output_db(corrected, CYCLES):.2f}")
 
 
 if __name__ == "__main__":

@@ -190,13 +190,29 @@ def write_levels(path, nominal, levels):
                          f"{calibration.ones_count(levels.window('decisions')[k])}\n")
 
 
+def mismatch_sample(corner):
+    """One mismatch sample: the nominal run alone, without the model."""
+    nominal, minutes = finish(wait(start("nominal", 0.0, corner)), corner)
+    first = nominal.corrected[FIRST_LEVEL:CONVERSIONS]
+    vrefp = float(corner["vrefp"])
+    vrefn = float(corner["vrefn"])
+    print(f"seed = {os.environ.get('SIGNOFF_SEED', 'none')}")
+    print(f"cpu_min = {minutes:.1f}")
+    print(f"alpha = {calibration.calibrate(nominal.code[:64]).alpha:.5f}")
+    print(f"offset_lsb = {figures.offset_lsb(first, vrefp, vrefn):.4f}")
+    print(f"error_lsb = {figures.error_lsb(first, vrefp, vrefn):.4f}")
+
+
 def main():
     corner = blocks.signoff_corner("stage")
 
     # hold pr low for the recorded run without the bottom-plate short
     corner["pr_low"] = sys.argv[1:] == ["--pr-low"]
-    if sys.argv[1:] not in ([], ["--pr-low"]):
+    if sys.argv[1:] not in ([], ["--pr-low"], ["--mismatch"]):
         sys.exit(f"stage: unknown arguments {sys.argv[1:]}")
+    if sys.argv[1:] == ["--mismatch"]:
+        mismatch_sample(corner)
+        return
 
     # run the two calibrations side by side, the model's block runs meanwhile
     runs = [start("nominal", 0.0, corner), start("shifted", LADDER_SHIFT_V, corner)]

@@ -5,6 +5,7 @@ import numpy as np
 from .calibration import CONVERSIONS, calibrate, correct_exact, schedule
 
 INPUT_LSB = 1.6 / 1024
+CODES_PER_LSB = 16
 LEVEL_COUNT = 64
 MIN_SPECTRUM = 128
 BOLTZMANN = 1.380649e-23
@@ -118,6 +119,21 @@ def sndr_db(samples, cycles):
     if rest <= 0:
         raise ValueError("the record holds no noise or distortion at all")
     return float(10 * np.log10(power[fundamental] / rest))
+
+
+def output_word(corrected):
+    """Corrected codes rounded to whole input LSBs, as a 10-bit ADC gives them.
+
+    D counts digitizer codes (97.66 uV), sixteen to an input LSB (1.5625 mV).
+    Halves round up. The word is not clipped, so a full-scale sine keeps its peaks.
+    """
+    corrected = _finite(corrected, "corrected")
+    return np.floor(corrected / CODES_PER_LSB + 0.5)
+
+
+def sndr_output_db(corrected, cycles):
+    """SNDR of the corrected codes rounded to the 10-bit output word."""
+    return sndr_db(output_word(corrected), cycles)
 
 
 def sfdr_db(samples, cycles):

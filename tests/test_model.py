@@ -194,6 +194,21 @@ def test_sndr_of_quantized_sine():
     assert figures.sndr_db(samples, CYCLES) == pytest.approx(74.0, abs=0.2)
 
 
+@pytest.mark.parametrize("amplitude", [511.0, 300.0])
+def test_sndr_of_output_word(amplitude):
+    # A sine in digitizer codes, rounded to input LSBs: 6.02 x 10 + 1.76 = 61.96 dB at full scale
+    expected = 61.96 + 20 * np.log10(amplitude / 512)
+    samples = tone(16 * amplitude) + known_noise(0.2)
+    assert figures.sndr_output_db(samples, CYCLES) == pytest.approx(expected, abs=0.2)
+    assert figures.sndr_db(samples, CYCLES) > expected + 20
+
+
+def test_output_word_rounds_to_input_lsbs():
+    assert list(figures.output_word([-24, -8, -7.9, 7.9, 8, 23.9, 24])) == [-1, 0, 0, 0, 1, 1, 2]
+    with pytest.raises(ValueError, match="not finite"):
+        figures.output_word([0.0, np.nan])
+
+
 @pytest.mark.parametrize("spurs", [(1e-3, 3e-4), (3e-4, 1e-3)], ids=["low_larger", "high_larger"])
 def test_sfdr_largest_spur(spurs):
     n = np.arange(COUNT)
