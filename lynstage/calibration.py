@@ -5,7 +5,9 @@ from dataclasses import dataclass
 import numpy as np
 
 FRAC = 18
-RECIP_MAX = (1 << (FRAC + 2)) - 1
+DEVIATION_FRAC = 22
+DEVIATION_LIMIT = 1 << 17
+GUESS = 0x55600
 CONVERSIONS = 64
 SOLVE_CONVERSIONS = 4
 FIRST_VALID = CONVERSIONS + SOLVE_CONVERSIONS
@@ -92,17 +94,27 @@ def prefix_sums(jumps2):
     return tuple(beta2)
 
 
+def first_guess(total):
+    """Linear first guess 4/3 - 7 alpha / 16 of 1/alpha, in units of 2^-FRAC."""
+    total = int(total)
+    return 0 if total < 0 else GUESS - ((7 * total) >> 1)
+
+
+def deviation(total, x):
+    """d = 1 - alpha x in units of 2^-DEVIATION_FRAC, clipped as the engine clips it."""
+    value = ((1 << (FRAC + 15)) - int(total) * int(x)) >> (FRAC + 15 - DEVIATION_FRAC)
+    return min(max(value, -DEVIATION_LIMIT), DEVIATION_LIMIT - 1)
+
+
 def newton_step(total, x):
-    """One fixed-point step x(2 - alpha x) with alpha = total / 2^15, as the engine does it."""
-    product = (int(total) * int(x)) >> 15
-    error = (2 << FRAC) - product
-    scaled = (int(x) * error) >> FRAC
-    return min(max(scaled, 0), RECIP_MAX)
+    """One fixed-point step x + x d with alpha = total / 2^15, as the engine does it."""
+    x = int(x)
+    return x + ((x * deviation(total, x) + (1 << (DEVIATION_FRAC - 1))) >> DEVIATION_FRAC)
 
 
-def reciprocal(total, steps=4):
-    """1/alpha by Newton-Raphson from 1/2, in units of 2^-FRAC."""
-    x = 1 << (FRAC - 1)
+def reciprocal(total, steps=2):
+    """1/alpha by Newton-Raphson from the linear guess, in units of 2^-FRAC."""
+    x = first_guess(total)
     for _ in range(steps):
         x = newton_step(total, x)
     return x

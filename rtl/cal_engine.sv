@@ -1,29 +1,29 @@
 // Calibration engine
 
-module cal_engine #(
-    parameter int FRAC = 18
-) (
+module cal_engine (
     input  logic               strobe,
     input  logic               rst_n,
     input  logic [6:0]         count,
     input  logic signed [11:0] code,
     input  logic [3:0]         ones,
-    input  logic signed [2*FRAC+11:0] lent,
-    output logic signed [18:0] beta_ones,
-    output logic signed [18:0] beta_mid,
-    output logic signed [FRAC+7:0] error,
-    output logic [FRAC+1:0]    recip,
+    input  logic signed [36:0] product,
+    output logic signed [16:0] beta_ones,
+    output logic signed [16:0] beta_mid,
+    output logic signed [17:0] operand,
+    output logic [18:0]        recip,
     output logic               ready
 );
 
-  localparam logic signed [FRAC+10:0] RECIP_MAX = (1 <<< (FRAC + 2)) - 1;
+  // First guess 4/3 - 7 alpha / 16, within 2.4% of 1/alpha from 1.3 to 1.8
+  localparam logic [18:0] GUESS = 19'h55600;
 
   logic [6:0]         held_count;
   logic               active;
   logic [3:0]         step;
   logic signed [13:0] diff, jump;
-  logic signed [18:0] beta [1:15];
-  logic signed [18:0] beta_total, beta_step, beta_last;
+  logic signed [16:0] beta [1:15];
+  logic signed [16:0] beta_total, beta_step, beta_last;
+  logic signed [17:0] deviation;
   logic [2:0]         solved;
 
   // Hold the count of the conversion whose code is held
@@ -38,32 +38,9 @@ module cal_engine #(
   assign step   = held_count[5:2];
   assign jump   = diff + 14'(code);
 
-  // Newton-Raphson step x(2 - alpha x), alpha = beta_total / 2^15
-  // The engine forms the error 2 - alpha x. The corrector's multiplier, idle
-  // until the solve ends, lends the product x times the error.
-  logic signed [FRAC+21:0] product;
-  logic signed [FRAC+10:0] scaled;
-  logic [FRAC+1:0]         first, next;
-
-  assign product = (FRAC+22)'(beta_total) * (FRAC+22)'($signed({1'b0, recip}));
-  assign error   = (FRAC+8)'(2 <<< FRAC) - (FRAC+8)'(product >>> 15);
-  assign scaled  = (FRAC+11)'(lent >>> FRAC);
-
-  always_comb begin
-    if (scaled < 0) next = '0;
-    else if (scaled > RECIP_MAX) next = '1;
-    else next = scaled[FRAC+1:0];
-  end
-
-  // First step from x = 1/2, only shifts and adds
-  logic signed [FRAC+7:0] error_half;
-
-  assign error_half = (FRAC+8)'(2 <<< FRAC) - (FRAC+8)'((FRAC+22)'(beta_last) <<< (FRAC - 16));
-  assign first      = (error_half < 0) ? '0 : (FRAC+2)'(error_half >>> 1);
-
   // Accumulate A - B - B + A over each step
   assign beta_step = (step == 4'd0) ? '0 : beta[step];
-  assign beta_last = beta_step + 19'(jump);
+  assign beta_last = beta_step + 17'(jump);
 
   always_ff @(posedge strobe or negedge rst_n) begin
     if (!rst_n) begin
@@ -86,20 +63,39 @@ module cal_engine #(
   assign beta_ones = (ones == 4'd0) ? '0 : beta[ones];
   assign beta_mid  = beta[15];
 
-  // Solve 1/alpha, one step per conversion after calibration
+  // Newton-Raphson steps x + x d with d = 1 - alpha x, alpha = beta_total / 2^15
+  // The corrector's multiplier is idle until the solve ends, so it forms
+  // alpha x and x d on alternate conversions. x has 18 fraction bits and d 22,
+  // clipped to +-1/32, which the guess stays well inside.
+  logic [18:0]        guess, next;
+  logic signed [37:0] shortfall;
+  logic signed [26:0] fine;
+
+  assign guess     = beta_last < 0 ? '0 : GUESS - 19'((20'(beta_last) * 20'd7) >>> 1);
+  assign shortfall = (38'sd1 <<< 33) - 38'(product);
+  assign fine      = 27'(shortfall >>> 11);
+  assign next      = recip + 19'((product + (37'sd1 <<< 21)) >>> 22);
+  assign operand   = solved[0] ? 18'(beta_total) : deviation;
+
+  // Solve 1/alpha over the four conversions after calibration
   // The solver follows the live count, so ready comes at the same conversion
-  // as with an unheld code. Its first step meets the last step of the
-  // calibration at the same edge and takes that step's sum, beta_last, in
-  // place of beta_total. With x fixed at one half it is only shifts and adds.
+  // as with an unheld code. The guess meets the last step of the calibration
+  // at the same edge and takes that step's sum, beta_last.
   always_ff @(posedge strobe or negedge rst_n) begin
     if (!rst_n) begin
-      recip  <= '0;
-      solved <= '0;
-      ready  <= 1'b0;
+      recip     <= '0;
+      deviation <= '0;
+      solved    <= '0;
+      ready     <= 1'b0;
     end else if (count[6] && !ready) begin
-      recip  <= (solved == 3'd0) ? first : next;
+      if (solved == 3'd0) recip <= guess;
+      else if (solved[0]) begin
+        if (fine > 27'sd131071) deviation <= 18'sd131071;
+        else if (fine < -27'sd131072) deviation <= -18'sd131072;
+        else deviation <= 18'(fine);
+      end else recip <= next;
       solved <= solved + 3'd1;
-      ready  <= solved == 3'd3;
+      ready  <= solved == 3'd4;
     end
   end
 

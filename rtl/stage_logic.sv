@@ -15,15 +15,13 @@ module stage_logic (
     output logic               cal
 );
 
-  localparam int FRAC = 18;
-
   logic [6:0]         count;
   logic [3:0]         ones, held_ones;
   logic signed [11:0] held_code;
-  logic signed [18:0] beta_ones, beta_mid;
-  logic [FRAC+1:0]    recip;
-  logic signed [FRAC+7:0]    error;
-  logic signed [2*FRAC+11:0] lent;
+  logic signed [16:0] beta_ones, beta_mid;
+  logic signed [17:0] operand;
+  logic [18:0]        recip;
+  logic signed [36:0] product;
   logic               ready;
 
   // Count the thermometer code
@@ -50,14 +48,14 @@ module stage_logic (
       .strobe, .rst_n, .count, .sel, .swap, .force_val, .force_en, .cal
   );
 
-  cal_engine #(.FRAC(FRAC)) engine (
-      .strobe, .rst_n, .count, .code(held_code), .ones(held_ones), .beta_ones, .beta_mid,
-      .lent, .error, .recip, .ready
+  cal_engine engine (
+      .strobe, .rst_n, .count, .code(held_code), .ones(held_ones), .product, .beta_ones,
+      .beta_mid, .operand, .recip, .ready
   );
 
-  corrector #(.FRAC(FRAC)) correct (
-      .strobe, .rst_n, .ready, .active(cal), .code(held_code), .beta_ones, .beta_mid, .recip,
-      .error, .lent, .corrected, .valid, .cal_done
+  corrector correct (
+      .ready, .code(held_code), .beta_ones, .beta_mid, .operand, .recip, .product, .corrected,
+      .valid, .cal_done
   );
 
 endmodule

@@ -84,16 +84,28 @@ def test_reciprocal_accuracy():
     print(f"\nworst relative error of 1/alpha, 1.3 to 1.8: {worst:.2e}")
     assert worst < 2.0 ** -calibration.FRAC * 2
 
-    # Three steps from 1/2 are not enough at alpha = 1.3
-    total = int(1.3 * calibration.ALPHA_SCALE)
-    three = calibration.reciprocal(total, steps=3) / (1 << calibration.FRAC)
-    assert abs(three * total / calibration.ALPHA_SCALE - 1) > 1e-4
+    # One step from the guess is not enough at alpha = 1.8
+    total = int(1.8 * calibration.ALPHA_SCALE)
+    one = calibration.reciprocal(total, steps=1) / (1 << calibration.FRAC)
+    assert abs(one * total / calibration.ALPHA_SCALE - 1) > 1e-4
 
 
-def test_reciprocal_first_step():
-    total = 50000
-    x1 = calibration.newton_step(total, 1 << (calibration.FRAC - 1))
-    assert x1 == (1 << calibration.FRAC) - total * (1 << calibration.FRAC) // (4 * calibration.ALPHA_SCALE)
+def test_reciprocal_guess():
+    worst = 0.0
+    for total in range(int(1.3 * calibration.ALPHA_SCALE), int(1.8 * calibration.ALPHA_SCALE)):
+        x0 = calibration.first_guess(total) / (1 << calibration.FRAC)
+        worst = max(worst, abs(x0 * total / calibration.ALPHA_SCALE - 1))
+    print(f"\nworst relative error of the first guess, 1.3 to 1.8: {worst:.4f}")
+    assert worst < 0.025
+    assert calibration.first_guess(-1) == 0
+
+
+def test_reciprocal_step():
+    total, x = 50000, 170000
+    exact = x * (2 - total * x / (calibration.ALPHA_SCALE << calibration.FRAC))
+    assert abs(calibration.newton_step(total, x) - exact) <= 1
+    assert calibration.deviation(total, 0) == calibration.DEVIATION_LIMIT - 1
+    assert calibration.deviation(total, 1 << 19) == -calibration.DEVIATION_LIMIT
 
 
 def test_correction_sign_and_rounding():
