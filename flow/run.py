@@ -95,7 +95,10 @@ def count_violations(work, final, env):
         raise FlowError(f"drc.rpt lists {drc} violations but the layout holds {markers} markers")
     pins, nets = flow_reports.antenna_count(text, "checks.log")
     progress(f"{drc} routing violations, {pins} antenna pin violations on {nets} nets")
-    return drc + pins
+    cells, area = flow_reports.cell_figures(text, "checks.log")
+    progress(f"{cells} logic cells on the routed layout, {area:.1f} um2, "
+             "without fill, decap, tap and antenna diodes")
+    return drc + pins, cells, area
 
 
 def time_corner(work, final, corner, env, pdk_root):
@@ -158,7 +161,7 @@ def main():
         # Keep the tools' caches out of the kit and the project
         env = dict(os.environ, PYTHONDONTWRITEBYTECODE="1")
         final = run_flow(work, flow_home, env)
-        violations = count_violations(work, final, env)
+        violations, cells, area = count_violations(work, final, env)
         setups, holds = {}, {}
         for corner in CORNERS:
             setups[corner], holds[corner] = time_corner(work, final, corner, env, pdk_root)
@@ -173,6 +176,8 @@ def main():
     progress(f"worst setup at {setup[0]}, {setup[2]} to {setup[3]}")
     progress(f"worst hold at {hold[0]}, {hold[2]} to {hold[3]}")
     print(f"violations = {violations}")
+    print(f"cells = {cells}")
+    print(f"area_um2 = {area:.1f}")
     print(f"setup_slack_ns = {setup[1]:.3f}")
     print(f"hold_slack_ns = {hold[1]:.3f}")
     return 0

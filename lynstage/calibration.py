@@ -5,8 +5,8 @@ from dataclasses import dataclass
 import numpy as np
 
 FRAC = 18
-DEVIATION_FRAC = 22
-DEVIATION_LIMIT = 1 << 17
+DEVIATION_FRAC = 20
+DEVIATION_LIMIT = 1 << 15
 GUESS = 0x55600
 CONVERSIONS = 64
 SOLVE_CONVERSIONS = 4
@@ -95,9 +95,9 @@ def prefix_sums(jumps2):
 
 
 def first_guess(total):
-    """Linear first guess 4/3 - 7 alpha / 16 of 1/alpha, in units of 2^-FRAC."""
+    """Linear first guess 4/3 - 7 alpha / 16 of 1/alpha, in units of 2^-FRAC; zero outside 1 to 2."""
     total = int(total)
-    return 0 if total < 0 else GUESS - ((7 * total) >> 1)
+    return GUESS - ((7 * total) >> 1) if ALPHA_SCALE <= total < 2 * ALPHA_SCALE else 0
 
 
 def deviation(total, x):
@@ -133,12 +133,12 @@ def ones_count(d):
 
 
 def correct(code, d, cal):
-    """Corrected output D of one conversion in digitizer LSBs, as the engine rounds it."""
+    """Corrected output D of one conversion in digitizer LSBs, in 16 bits as the engine rounds it."""
     code = check_code(code)
     ones = ones_count(d)
     quarter = 4 * code + 2 * cal.beta2[ones] - cal.beta2[15]
     level = (quarter * cal.recip + (1 << (FRAC + 1))) >> (FRAC + 2)
-    return min(max(level, -32768), 32767)
+    return ((level + 32768) & 0xFFFF) - 32768
 
 
 def correct_exact(code, d, cal):

@@ -9,6 +9,8 @@ DRC_ENTRY = re.compile(r"^violation type: ")
 DRC_DETAIL = re.compile(r"^\s+(srcs:|comment:|bbox = )")
 MARKER_COUNT = re.compile(r"^checks: (\d+) routing markers$", re.M)
 ANTENNA_COUNT = re.compile(r"\[INFO ANT-000([12])\] Found (\d+) (pin|net) violations\.")
+CELL_LINE = re.compile(r"^checks: .*\bcells?\b.*$", re.M)
+CELL_FIGURES = re.compile(r"^checks: (\d+) logic cells, (\d+\.\d+) um2$")
 
 
 class FlowReportError(Exception):
@@ -84,3 +86,17 @@ def check_setup_clean(text, source="report"):
     lines = [line for line in text.splitlines() if line.strip()]
     if lines:
         raise FlowReportError(f"{source}: timing is not fully constrained: {lines[0].strip()[:80]}")
+
+
+def cell_figures(log, source="log"):
+    """Logic cells and their area in um2 on the routed layout, as (cells, area)."""
+    lines = CELL_LINE.findall(log)
+    if len(lines) != 1:
+        raise FlowReportError(f"{source}: {len(lines)} cell count lines, one expected")
+    found = CELL_FIGURES.match(lines[0])
+    if not found:
+        raise FlowReportError(f"{source}: garbled cell count line {lines[0][:60]!r}")
+    cells, area = int(found.group(1)), float(found.group(2))
+    if cells == 0 or area <= 0:
+        raise FlowReportError(f"{source}: no logic cells counted")
+    return cells, area

@@ -6,11 +6,11 @@ module cal_engine (
     input  logic [6:0]         count,
     input  logic signed [11:0] code,
     input  logic [3:0]         ones,
-    input  logic signed [36:0] product,
-    output logic signed [16:0] beta_ones,
-    output logic signed [16:0] beta_mid,
+    input  logic signed [35:0] product,
+    output logic [15:0]        beta_ones,
+    output logic [15:0]        beta_mid,
     output logic signed [17:0] operand,
-    output logic [18:0]        recip,
+    output logic [17:0]        recip,
     output logic               ready
 );
 
@@ -21,9 +21,9 @@ module cal_engine (
   logic               active;
   logic [3:0]         step;
   logic signed [13:0] diff, jump;
-  logic signed [16:0] beta [1:15];
-  logic signed [16:0] beta_total, beta_step, beta_last;
-  logic signed [17:0] deviation;
+  logic [15:0]        beta [1:15];
+  logic [15:0]        beta_total, beta_last;
+  logic signed [15:0] deviation;
   logic [2:0]         solved;
 
   // Hold the count of the conversion whose code is held
@@ -39,20 +39,21 @@ module cal_engine (
   assign jump   = diff + 14'(code);
 
   // Accumulate A - B - B + A over each step
-  assign beta_step = (step == 4'd0) ? '0 : beta[step];
-  assign beta_last = beta_step + 17'(jump);
+  // The prefix sums are near alpha 2^15 j / 16 and rise with j, so 16 bits
+  // hold them for alpha below 2. beta_total keeps the running sum, and no
+  // step reads the stored sums back.
+  assign beta_last = ((step == 4'd0) ? '0 : beta_total) + 16'(jump);
 
-  always_ff @(posedge strobe or negedge rst_n) begin
-    if (!rst_n) begin
-      diff       <= '0;
-      beta_total <= '0;
-      for (int j = 1; j <= 15; j++) beta[j] <= '0;
-    end else if (active) begin
+  // Calibrate without a reset
+  // Every register below is written before it is read, and the corrector
+  // selects none of them before the solve ends.
+  always_ff @(posedge strobe) begin
+    if (active) begin
       case (held_count[1:0])
         2'd0:    diff <= 14'(code);
         2'd3: begin
-          if (step == 4'd15) beta_total <= beta_last;
-          else beta[step+1] <= beta_last;
+          beta_total <= beta_last;
+          if (step != 4'd15) beta[step+1] <= beta_last;
         end
         default: diff <= diff - 14'(code);
       endcase
@@ -65,17 +66,19 @@ module cal_engine (
 
   // Newton-Raphson steps x + x d with d = 1 - alpha x, alpha = beta_total / 2^15
   // The corrector's multiplier is idle until the solve ends, so it forms
-  // alpha x and x d on alternate conversions. x has 18 fraction bits and d 22,
-  // clipped to +-1/32, which the guess stays well inside.
-  logic [18:0]        guess, next;
-  logic signed [37:0] shortfall;
-  logic signed [26:0] fine;
+  // alpha x and x d on alternate conversions. It adds 2^-20 to round x d, and
+  // the shortfall takes it back. x has 18 fraction bits and d 20, clipped to
+  // +-1/32, which the guess stays well inside. An alpha outside 1 to 2 leaves
+  // x at zero.
+  logic [17:0]        guess, next;
+  logic signed [35:0] shortfall;
+  logic signed [22:0] fine;
 
-  assign guess     = beta_last < 0 ? '0 : GUESS - 19'((20'(beta_last) * 20'd7) >>> 1);
-  assign shortfall = (38'sd1 <<< 33) - 38'(product);
-  assign fine      = 27'(shortfall >>> 11);
-  assign next      = recip + 19'((product + (37'sd1 <<< 21)) >>> 22);
-  assign operand   = solved[0] ? 18'(beta_total) : deviation;
+  assign guess     = beta_last[15] ? 18'(GUESS - ((19'(beta_last) * 19'd7) >> 1)) : '0;
+  assign shortfall = (36'sd1 <<< 33) + (36'sd1 <<< 19) - product;
+  assign fine      = 23'(shortfall >>> 13);
+  assign next      = recip + 18'(product >>> 20);
+  assign operand   = solved[0] ? 18'(beta_total) : 18'(deviation);
 
   // Solve 1/alpha over the four conversions after calibration
   // The solver follows the live count, so ready comes at the same conversion
@@ -90,9 +93,9 @@ module cal_engine (
     end else if (count[6] && !ready) begin
       if (solved == 3'd0) recip <= guess;
       else if (solved[0]) begin
-        if (fine > 27'sd131071) deviation <= 18'sd131071;
-        else if (fine < -27'sd131072) deviation <= -18'sd131072;
-        else deviation <= 18'(fine);
+        if (fine > 23'sd32767) deviation <= 16'sd32767;
+        else if (fine < -23'sd32768) deviation <= -16'sd32768;
+        else deviation <= 16'(fine);
       end else recip <= next;
       solved <= solved + 3'd1;
       ready  <= solved == 3'd4;

@@ -18,10 +18,10 @@ module stage_logic (
   logic [6:0]         count;
   logic [3:0]         ones, held_ones;
   logic signed [11:0] held_code;
-  logic signed [16:0] beta_ones, beta_mid;
+  logic [15:0]        beta_ones, beta_mid;
   logic signed [17:0] operand;
-  logic [18:0]        recip;
-  logic signed [36:0] product;
+  logic [17:0]        recip;
+  logic signed [35:0] product;
   logic               ready;
 
   // Count the thermometer code

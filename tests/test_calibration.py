@@ -98,6 +98,7 @@ def test_reciprocal_guess():
     print(f"\nworst relative error of the first guess, 1.3 to 1.8: {worst:.4f}")
     assert worst < 0.025
     assert calibration.first_guess(-1) == 0
+    assert calibration.first_guess(2 * calibration.ALPHA_SCALE) == 0
 
 
 def test_reciprocal_step():

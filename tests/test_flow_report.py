@@ -4,8 +4,9 @@ from pathlib import Path
 
 import pytest
 
-from lynstage.flow_reports import (FlowReportError, antenna_count, check_setup_clean,
-                                   drc_count, marker_count, worst_corner, worst_path)
+from lynstage.flow_reports import (FlowReportError, antenna_count, cell_figures,
+                                   check_setup_clean, drc_count, marker_count, worst_corner,
+                                   worst_path)
 
 CASES = Path(__file__).parent / "cases" / "flow"
 
@@ -94,3 +95,23 @@ def test_check_setup():
     check_setup_clean("\n")
     with pytest.raises(FlowReportError):
         check_setup_clean("Warning: There are 3 unconstrained endpoints.\n")
+
+
+def test_cell_figures():
+    line = "checks: 2731 logic cells, 30412.6 um2\n"
+    log = case("antenna_clean.log").replace("checks: done", line + "checks: done")
+    assert cell_figures(log) == (2731, pytest.approx(30412.6))
+
+
+@pytest.mark.parametrize("line", [
+    "",
+    "checks: 2731 logic cells\n",
+    "checks: 2731 cells, 30412.6 um2\n",
+    "checks: 2731 logic cells, um2\n",
+    "checks: logic cells, 30412.6 um2\n",
+    "checks: 0 logic cells, 0.0 um2\n",
+    "checks: 2731 logic cells, 30412.6 um2\nchecks: 2731 logic cells, 30412.6 um2\n",
+])
+def test_cell_figures_missing_or_garbled_raise(line):
+    with pytest.raises(FlowReportError):
+        cell_figures(line + "checks: done\n")
