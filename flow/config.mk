@@ -15,9 +15,6 @@ export SDC_FILE = $(FLOW_DIR)/stage_logic.sdc
 export LOGIC_SDC = $(FLOW_DIR)/stage_logic.sdc
 export IO_CONSTRAINTS = $(FLOW_DIR)/pins.tcl
 
-# Keep the adders off slow ripple chains
-export SYNTH_ARGS = -noabc
-
 # Repair setup and hold at both corners, not only the typical one
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
