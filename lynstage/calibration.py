@@ -95,7 +95,7 @@ def prefix_sums(jumps2):
 
 
 def first_guess(total):
-    """Linear first guess 4/3 - 7 alpha / 16 of 1/alpha, in units of 2^-FRAC; zero outside 1 to 2."""
+    """First guess 4/3 - 7 alpha / 16 of 1/alpha in units of 2^-FRAC, zero outside 1 to 2."""
     total = int(total)
     return GUESS - ((7 * total) >> 1) if ALPHA_SCALE <= total < 2 * ALPHA_SCALE else 0
 
@@ -133,7 +133,7 @@ def ones_count(d):
 
 
 def correct(code, d, cal):
-    """Corrected output D of one conversion in digitizer LSBs, in 16 bits as the engine rounds it."""
+    """Corrected output D of one conversion in digitizer LSBs, rounded to 16 bits as the engine does."""
     code = check_code(code)
     ones = ones_count(d)
     quarter = 4 * code + 2 * cal.beta2[ones] - cal.beta2[15]
