@@ -133,7 +133,7 @@ def ones_count(d):
 
 
 def correct(code, d, cal):
-    """Corrected output D of one conversion in digitizer LSBs, rounded to 16 bits as the engine does."""
+    """Corrected output D of one conversion in digitizer LSBs, as the engine rounds it."""
     code = check_code(code)
     ones = ones_count(d)
     quarter = 4 * code + 2 * cal.beta2[ones] - cal.beta2[15]
