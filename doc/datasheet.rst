@@ -124,14 +124,15 @@ At step j (0 to 14) the input is shorted to ladder taps j + 1 and 15 - j, compar
 forced to 1 and j + 2 to 15 to 0, and comparator j + 1 is forced to 0 and to 1 in the order A B B
 A. The jump of unit j + 1 is the mean of the two differences A - B. Step 15 repeats step 14 with
 swap set, so unit 16 takes the place of unit 15. The engine then forms the prefix sums beta_j and
-alpha and solves 1/alpha in four Newton-Raphson steps. Calibration takes 64 conversions, 3.2 us at
-20 MS/s, and has to run again after a change of supply or temperature that moves alpha.
+alpha, takes the first guess 4/3 - 7 alpha / 16 of 1/alpha (within 2.4% from alpha 1.3 to 1.8),
+and refines it in two Newton-Raphson steps x + x (1 - alpha x). Calibration takes 64 conversions,
+3.2 us at 20 MS/s, and has to run again after a change of supply or temperature that moves alpha.
 
-1/alpha has 18 fraction bits. Over alpha from 1.3 to 1.8 it is within 5.6e-6 of the exact value
+1/alpha has 18 fraction bits. Over alpha from 1.3 to 1.8 it is within 4.2e-6 of the exact value
 (the engine's arithmetic in ``lynstage/calibration.py``, test ``test_reciprocal_accuracy``), which
-moves a full-scale output by at most 0.05 digitizer codes (0.003 LSB). The corrector's
-multiplier also forms the Newton-Raphson products while no output is valid, so the logic holds two
-multipliers.
+moves a full-scale output by at most 0.04 digitizer codes (0.003 LSB). The logic holds one
+multiplier. While no output is valid it forms alpha x and x (1 - alpha x) on alternate
+conversions, so the two steps take the four conversions after calibration.
 
 Real-number model
 -----------------

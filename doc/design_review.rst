@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan of lynstage was reviewed before any circuit existed, and again in a second round on the
-plan and the specification. Each finding below was worked as a concrete failing case, and the plan
+The plan of lynstage was reviewed before any circuit existed, again in a second round on the plan
+and the specification, and in two more rounds on the drawn core, the model, the drawn sampling
+network and the CPU budget. Each finding below was worked as a concrete failing case, and the plan
 was changed for it. No limit of the specification was eased. The last column names the test or
 run in this project that fails if the fault comes back.
 
@@ -174,3 +175,61 @@ Third round: the drawn core, the model and the CPU budget
      - The 1.98 V rule applies to gate-source, gate-drain and drain-source. The bootstrap was
        mended so every device stays within it.
      - The bootsw bench (project row bootsw_voltage) at every corner.
+
+Fourth round: the drawn sampling network and the CPU budget
+-----------------------------------------------------------
+
+This round read the plan for drawing bootsw and mdac_switches and the restated CPU budget, with
+short simulations of the bootstrap cell at ff_cold. U2, U4 and U5 concern the drawn sampling
+network, which is not built yet, so they have no cover yet and stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - At ff_cold the enable inverter's pfet in bootsw had 8 mV of margin to 1.98 V, because fen
+       dipped below ground at the rise of p1. About 0.6 fF of wiring from fen to bot2 or pg2 in a
+       drawn cell would take it over.
+     - serious
+     - The schematic is brought to at most 1.95 V at every corner before the cell is drawn. In
+       the layout the clock and enable nets stay off the boosted nets behind a grounded track and
+       never under a bootstrap plate, and their couplings are read from the extraction.
+     - BOOTSW_COVER
+   * - U2
+     - No netlist gave the sampling bus any resistance, and the sub-ADC put all 15 comparators on
+       one bus node. A 0.5 um metal-2 bus along 15 comparators would make the far one sample about
+       29 ps after the near one, past the 200 ps skew window.
+     - serious
+     - The wiring between blocks becomes one include of metal-resistor segments, one a comparator
+       pitch, at the floorplan's widths, and the bus along the comparators is at least 3 um of
+       metal 2. The skew is closed again with these segments.
+     - Not built yet. The skew deck at every corner with the segmented bus will cover it, with the
+       near-to-far bus delay that it prints.
+   * - U3
+     - Eight stage transients and the other benches already took more than 200 CPU minutes, and
+       every drawn block adds MOSFETs, one for each finger, and checks in two configurations.
+     - serious
+     - The budget is closed before the drawing by named cuts, each measured in Newton iterations,
+       time points and MOSFET counts, and every drawn block uses the fewest fingers that fit.
+     - CPU_COVER
+   * - U4
+     - A slice that holds both sides of a unit cannot reach the core's bottom-plate ports, which
+       lie 67.7 um apart for unit 1 and 1.7 um for unit 16, with wires of equal length.
+     - minor
+     - mdac_switches is two mirrored half-rows of single-side slices, each in the order of its
+       side's ports.
+     - Not built yet. The layout picture and the skew deck on the drawn slices will cover it.
+   * - U5
+     - settle, loop, noise, bootsw and offset instantiate the leaf cells directly, so once the wire
+       loads leave the drawn leaves these decks would run with a lighter bus than the stage.
+     - minor
+     - The estimated wiring between blocks is one include, used by the levels and by every deck
+       that instantiates leaves.
+     - Not built yet. The settle and bootsw benches on the drawn network with that include will
+       cover it.
