@@ -26,137 +26,82 @@ xcunit plate vcm sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=31
 .control
 set num_threads=1
 
+* list the bootstrap devices, one a line: name, gate, drain, source
+* Nodes are written as vector names, and ground as 0.
+set devices = (
++ xmi1n    p1           xboot.p1b    0
++ xmi1p    p1           xboot.p1b    vdd
++ xmi2n    xboot.p1b    xboot.p1d    0
++ xmi2p    xboot.p1b    xboot.p1d    vdd
++ xmi3n    xboot.p1b    xboot.p1x    0
++ xmi3p    xboot.p1b    xboot.p1x    vdd
++ xmi4n    xboot.p1x    xboot.p1bl   0
++ xmi4p    xboot.p1x    xboot.p1bl   vdd
++ xmf1n    xboot.p1b    xboot.fen    0
++ xmf2n    cal          xboot.fen    0
++ xmf1p    cal          xboot.fen_u  vdd
++ xmf2p    xboot.p1b    xboot.fen    xboot.fen_u
++ xmi5n    xboot.fen    xboot.fenb   0
++ xmi5p    xboot.fen    xboot.fenb   vdd
++ xmi6n    xboot.fenb   xboot.fenx   0
++ xmi6p    xboot.fenb   xboot.fenx   vdd
++ xmi7n    xboot.fenx   xboot.fenbl  0
++ xmi7p    xboot.fenx   xboot.fenbl  vdd
++ xma1     xboot.p1bl   xboot.bot1   0
++ xmc1     gate         xboot.top1   vdd
++ xmt1     xboot.pg1    gate         xboot.top1
++ xmb1     gate         xboot.bot1   bus
++ xmk1     xboot.p1d    xboot.pg1    xboot.bot1
++ xmg1     gate         xboot.pg1    xboot.bot1
++ xmu1     gate         xboot.pg1    xboot.top1
++ xmd1     xboot.p1b    xboot.gx1    0
++ xmcas1   vdd          gate         xboot.gx1
++ xma2     xboot.fenbl  xboot.bot2   0
++ xmc2     xboot.gf     xboot.top2   vdd
++ xmt2     xboot.pg2    xboot.gf     xboot.top2
++ xmb2     xboot.gf     xboot.bot2   in
++ xmk2     xboot.fen    xboot.pg2    xboot.bot2
++ xmg2     xboot.gf     xboot.pg2    xboot.bot2
++ xmu2     xboot.gf     xboot.pg2    xboot.top2
++ xmd2     xboot.fenb   xboot.gx2    0
++ xmcas2   vdd          xboot.gf     xboot.gx2
++ xms      xboot.gf     in           bus
++ )
+
 * second period, every edge resolved to 10 ps
 tran 10p 100n 0 10p
 let window = time ge 50n
 
-* worst gate-source, gate-drain and drain-source voltage of each device
-let gsxmi1n = vecmax(abs(v(p1) - 0) * window)
-let gdxmi1n = vecmax(abs(v(p1) - v(xboot.p1b)) * window)
-let dsxmi1n = vecmax(abs(v(xboot.p1b) - 0) * window)
-let gsxmi1p = vecmax(abs(v(p1) - v(vdd)) * window)
-let gdxmi1p = vecmax(abs(v(p1) - v(xboot.p1b)) * window)
-let dsxmi1p = vecmax(abs(v(xboot.p1b) - v(vdd)) * window)
-let gsxmi2n = vecmax(abs(v(xboot.p1b) - 0) * window)
-let gdxmi2n = vecmax(abs(v(xboot.p1b) - v(xboot.p1d)) * window)
-let dsxmi2n = vecmax(abs(v(xboot.p1d) - 0) * window)
-let gsxmi2p = vecmax(abs(v(xboot.p1b) - v(vdd)) * window)
-let gdxmi2p = vecmax(abs(v(xboot.p1b) - v(xboot.p1d)) * window)
-let dsxmi2p = vecmax(abs(v(xboot.p1d) - v(vdd)) * window)
-let gsxmi3n = vecmax(abs(v(xboot.p1b) - 0) * window)
-let gdxmi3n = vecmax(abs(v(xboot.p1b) - v(xboot.p1x)) * window)
-let dsxmi3n = vecmax(abs(v(xboot.p1x) - 0) * window)
-let gsxmi3p = vecmax(abs(v(xboot.p1b) - v(vdd)) * window)
-let gdxmi3p = vecmax(abs(v(xboot.p1b) - v(xboot.p1x)) * window)
-let dsxmi3p = vecmax(abs(v(xboot.p1x) - v(vdd)) * window)
-let gsxmi4n = vecmax(abs(v(xboot.p1x) - 0) * window)
-let gdxmi4n = vecmax(abs(v(xboot.p1x) - v(xboot.p1bl)) * window)
-let dsxmi4n = vecmax(abs(v(xboot.p1bl) - 0) * window)
-let gsxmi4p = vecmax(abs(v(xboot.p1x) - v(vdd)) * window)
-let gdxmi4p = vecmax(abs(v(xboot.p1x) - v(xboot.p1bl)) * window)
-let dsxmi4p = vecmax(abs(v(xboot.p1bl) - v(vdd)) * window)
-let gsxmf1n = vecmax(abs(v(xboot.p1b) - 0) * window)
-let gdxmf1n = vecmax(abs(v(xboot.p1b) - v(xboot.fen)) * window)
-let dsxmf1n = vecmax(abs(v(xboot.fen) - 0) * window)
-let gsxmf2n = vecmax(abs(v(cal) - 0) * window)
-let gdxmf2n = vecmax(abs(v(cal) - v(xboot.fen)) * window)
-let dsxmf2n = vecmax(abs(v(xboot.fen) - 0) * window)
-let gsxmf1p = vecmax(abs(v(cal) - v(vdd)) * window)
-let gdxmf1p = vecmax(abs(v(cal) - v(xboot.fen_u)) * window)
-let dsxmf1p = vecmax(abs(v(xboot.fen_u) - v(vdd)) * window)
-let gsxmf2p = vecmax(abs(v(xboot.p1b) - v(xboot.fen_u)) * window)
-let gdxmf2p = vecmax(abs(v(xboot.p1b) - v(xboot.fen)) * window)
-let dsxmf2p = vecmax(abs(v(xboot.fen) - v(xboot.fen_u)) * window)
-let gsxmi5n = vecmax(abs(v(xboot.fen) - 0) * window)
-let gdxmi5n = vecmax(abs(v(xboot.fen) - v(xboot.fenb)) * window)
-let dsxmi5n = vecmax(abs(v(xboot.fenb) - 0) * window)
-let gsxmi5p = vecmax(abs(v(xboot.fen) - v(vdd)) * window)
-let gdxmi5p = vecmax(abs(v(xboot.fen) - v(xboot.fenb)) * window)
-let dsxmi5p = vecmax(abs(v(xboot.fenb) - v(vdd)) * window)
-let gsxmi6n = vecmax(abs(v(xboot.fenb) - 0) * window)
-let gdxmi6n = vecmax(abs(v(xboot.fenb) - v(xboot.fenx)) * window)
-let dsxmi6n = vecmax(abs(v(xboot.fenx) - 0) * window)
-let gsxmi6p = vecmax(abs(v(xboot.fenb) - v(vdd)) * window)
-let gdxmi6p = vecmax(abs(v(xboot.fenb) - v(xboot.fenx)) * window)
-let dsxmi6p = vecmax(abs(v(xboot.fenx) - v(vdd)) * window)
-let gsxmi7n = vecmax(abs(v(xboot.fenx) - 0) * window)
-let gdxmi7n = vecmax(abs(v(xboot.fenx) - v(xboot.fenbl)) * window)
-let dsxmi7n = vecmax(abs(v(xboot.fenbl) - 0) * window)
-let gsxmi7p = vecmax(abs(v(xboot.fenx) - v(vdd)) * window)
-let gdxmi7p = vecmax(abs(v(xboot.fenx) - v(xboot.fenbl)) * window)
-let dsxmi7p = vecmax(abs(v(xboot.fenbl) - v(vdd)) * window)
-let gsxma1 = vecmax(abs(v(xboot.p1bl) - 0) * window)
-let gdxma1 = vecmax(abs(v(xboot.p1bl) - v(xboot.bot1)) * window)
-let dsxma1 = vecmax(abs(v(xboot.bot1) - 0) * window)
-let gsxmc1 = vecmax(abs(v(gate) - v(vdd)) * window)
-let gdxmc1 = vecmax(abs(v(gate) - v(xboot.top1)) * window)
-let dsxmc1 = vecmax(abs(v(xboot.top1) - v(vdd)) * window)
-let gsxmt1 = vecmax(abs(v(xboot.pg1) - v(xboot.top1)) * window)
-let gdxmt1 = vecmax(abs(v(xboot.pg1) - v(gate)) * window)
-let dsxmt1 = vecmax(abs(v(gate) - v(xboot.top1)) * window)
-let gsxmb1 = vecmax(abs(v(gate) - v(bus)) * window)
-let gdxmb1 = vecmax(abs(v(gate) - v(xboot.bot1)) * window)
-let dsxmb1 = vecmax(abs(v(xboot.bot1) - v(bus)) * window)
-let gsxmk1 = vecmax(abs(v(xboot.p1d) - v(xboot.bot1)) * window)
-let gdxmk1 = vecmax(abs(v(xboot.p1d) - v(xboot.pg1)) * window)
-let dsxmk1 = vecmax(abs(v(xboot.pg1) - v(xboot.bot1)) * window)
-let gsxmg1 = vecmax(abs(v(gate) - v(xboot.bot1)) * window)
-let gdxmg1 = vecmax(abs(v(gate) - v(xboot.pg1)) * window)
-let dsxmg1 = vecmax(abs(v(xboot.pg1) - v(xboot.bot1)) * window)
-let gsxmu1 = vecmax(abs(v(gate) - v(xboot.top1)) * window)
-let gdxmu1 = vecmax(abs(v(gate) - v(xboot.pg1)) * window)
-let dsxmu1 = vecmax(abs(v(xboot.pg1) - v(xboot.top1)) * window)
-let gsxmd1 = vecmax(abs(v(xboot.p1b) - 0) * window)
-let gdxmd1 = vecmax(abs(v(xboot.p1b) - v(xboot.gx1)) * window)
-let dsxmd1 = vecmax(abs(v(xboot.gx1) - 0) * window)
-let gsxmcas1 = vecmax(abs(v(vdd) - v(xboot.gx1)) * window)
-let gdxmcas1 = vecmax(abs(v(vdd) - v(gate)) * window)
-let dsxmcas1 = vecmax(abs(v(gate) - v(xboot.gx1)) * window)
-let gsxma2 = vecmax(abs(v(xboot.fenbl) - 0) * window)
-let gdxma2 = vecmax(abs(v(xboot.fenbl) - v(xboot.bot2)) * window)
-let dsxma2 = vecmax(abs(v(xboot.bot2) - 0) * window)
-let gsxmc2 = vecmax(abs(v(xboot.gf) - v(vdd)) * window)
-let gdxmc2 = vecmax(abs(v(xboot.gf) - v(xboot.top2)) * window)
-let dsxmc2 = vecmax(abs(v(xboot.top2) - v(vdd)) * window)
-let gsxmt2 = vecmax(abs(v(xboot.pg2) - v(xboot.top2)) * window)
-let gdxmt2 = vecmax(abs(v(xboot.pg2) - v(xboot.gf)) * window)
-let dsxmt2 = vecmax(abs(v(xboot.gf) - v(xboot.top2)) * window)
-let gsxmb2 = vecmax(abs(v(xboot.gf) - v(in)) * window)
-let gdxmb2 = vecmax(abs(v(xboot.gf) - v(xboot.bot2)) * window)
-let dsxmb2 = vecmax(abs(v(xboot.bot2) - v(in)) * window)
-let gsxmk2 = vecmax(abs(v(xboot.fen) - v(xboot.bot2)) * window)
-let gdxmk2 = vecmax(abs(v(xboot.fen) - v(xboot.pg2)) * window)
-let dsxmk2 = vecmax(abs(v(xboot.pg2) - v(xboot.bot2)) * window)
-let gsxmg2 = vecmax(abs(v(xboot.gf) - v(xboot.bot2)) * window)
-let gdxmg2 = vecmax(abs(v(xboot.gf) - v(xboot.pg2)) * window)
-let dsxmg2 = vecmax(abs(v(xboot.pg2) - v(xboot.bot2)) * window)
-let gsxmu2 = vecmax(abs(v(xboot.gf) - v(xboot.top2)) * window)
-let gdxmu2 = vecmax(abs(v(xboot.gf) - v(xboot.pg2)) * window)
-let dsxmu2 = vecmax(abs(v(xboot.pg2) - v(xboot.top2)) * window)
-let gsxmd2 = vecmax(abs(v(xboot.fenb) - 0) * window)
-let gdxmd2 = vecmax(abs(v(xboot.fenb) - v(xboot.gx2)) * window)
-let dsxmd2 = vecmax(abs(v(xboot.gx2) - 0) * window)
-let gsxmcas2 = vecmax(abs(v(vdd) - v(xboot.gx2)) * window)
-let gdxmcas2 = vecmax(abs(v(vdd) - v(xboot.gf)) * window)
-let dsxmcas2 = vecmax(abs(v(xboot.gf) - v(xboot.gx2)) * window)
-let gsxms = vecmax(abs(v(xboot.gf) - v(bus)) * window)
-let gdxms = vecmax(abs(v(xboot.gf) - v(in)) * window)
-let dsxms = vecmax(abs(v(in) - v(bus)) * window)
-
+* take the worst gate-source, gate-drain and drain-source voltage of each device
 let vmax = 0
 set worst = none
-foreach device xmi1n xmi1p xmi2n xmi2p xmi3n xmi3p xmi4n xmi4p xmf1n xmf2n xmf1p xmf2p xmi5n xmi5p xmi6n xmi6p xmi7n xmi7p xma1 xmc1 xmt1 xmb1 xmk1 xmg1 xmu1 xmd1 xmcas1 xma2 xmc2 xmt2 xmb2 xmk2 xmg2 xmu2 xmd2 xmcas2 xms
-  foreach pair gs gd ds
-    let value = $pair$device
-    if value > 1.8
-      echo "bootsw: $device $pair $&value V"
-    end
-    if value > vmax
-      let vmax = value
-      set worst = "$device $pair"
-    end
+let index = 1
+while index le $#devices
+  set device = $devices[$&index]
+  let terminal = index + 1
+  set gate = $devices[$&terminal]
+  let terminal = index + 2
+  set drain = $devices[$&terminal]
+  let terminal = index + 3
+  set source = $devices[$&terminal]
+  let vgs = vecmax(abs($gate - $source) * window)
+  let vgd = vecmax(abs($gate - $drain) * window)
+  let vds = vecmax(abs($drain - $source) * window)
+  if vgs > vmax
+    let vmax = vgs
+    set worst = "$device gate to source"
   end
+  if vgd > vmax
+    let vmax = vgd
+    set worst = "$device gate to drain"
+  end
+  if vds > vmax
+    let vmax = vds
+    set worst = "$device drain to source"
+  end
+  let index = index + 4
 end
+
 echo "bootsw: worst is $worst"
 echo "vmax_v = $&vmax"
 .endc
