@@ -75,6 +75,7 @@ let window = time ge 50n
 * take the worst gate-source, gate-drain and drain-source voltage of each device
 let vmax = 0
 set worst = none
+let missing = 0
 let index = 1
 while index le $#devices
   set device = $devices[$&index]
@@ -84,9 +85,16 @@ while index le $#devices
   set drain = $devices[$&terminal]
   let terminal = index + 3
   set source = $devices[$&terminal]
+  let vgs = -1
+  let vgd = -1
+  let vds = -1
   let vgs = vecmax(abs($gate - $source) * window)
   let vgd = vecmax(abs($gate - $drain) * window)
   let vds = vecmax(abs($drain - $source) * window)
+  if vgs < 0 | vgd < 0 | vds < 0
+    echo "bootsw: $device has a node that is not in the run"
+    let missing = missing + 1
+  end
   if vgs > vmax
     let vmax = vgs
     set worst = "$device gate to source"
@@ -102,7 +110,10 @@ while index le $#devices
   let index = index + 4
 end
 
+* A device with an unknown node would keep the old values, so the figure is withheld.
 echo "bootsw: worst is $worst"
-echo "vmax_v = $&vmax"
+if missing = 0
+  echo "vmax_v = $&vmax"
+end
 .endc
 .end
