@@ -12,24 +12,24 @@ xmi2p p1d p1b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 * kicked their outputs 0.3 V past the rails.
 xmi3n p1x p1b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmi3p p1x p1b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmi4n p1bl p1x vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ holds p1bl at ground while the bottom plate falls through the 16 um xma1
+xmi4n p1bl p1x vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ holds p1bl within 35 mV of ground when the bottom plate undershoots through xma1's gate-drain capacitance
 xmi4p p1bl p1x vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * front switch enable, p1 and not cal
-xmf1n fen p1b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ empties the fen load as fast as 0.5 um emptied the bare node, so the front switch opens on time
+xmf1n fen p1b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ empties the 30 fF on fen fast enough that the front gate still falls with the gate line
 xmf2n fen cal vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmf1p fen_u cal vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ on the supply side, so fen_u follows fen and never floats when cal is high
+xmf1p fen_u cal vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ takes cal, so with cal high fen_u floats near ground, not at the supply, where the p1b edge lifted it to 2.1 V
 xmf2p fen p1b fen_u vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmi5n fenb fen vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives the front pull-down
 xmi5p fenb fen vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmi6n fenx fenb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmi6p fenx fenb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmi7n fenbl fenx vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ holds fenbl at ground while the bottom plate falls through the 8 um xma2
+xmi7n fenbl fenx vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ holds fenbl within 35 mV of ground when the bottom plate undershoots through xma2's gate-drain capacitance
 xmi7p fenbl fenx vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * gate line bootstrap, bottom plate on the bus
 xcb1 top1 bot1 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ 1 pF, five times the gate line, keeps 1.45 V of drive
-xma1 bot1 p1bl vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ carries the gate-line charging current until xmb1 takes over, with the bottom plate within 30 mV of ground
+xma1 bot1 p1bl vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ carries the gate-line charging current until xmb1 takes over, with the bottom plate within 35 mV of ground
 xmc1 top1 gate vdd top1 sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ recharges 1 pF within the off phase
 xmt1 gate pg1 top1 top1 sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ lifts 200 fF of gate line in 0.3 ns
 xmb1 bot1 gate bus vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ bottom plate follows the bus
@@ -41,7 +41,7 @@ xmcas1 gate vdd gx1 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=3
 
 * front switch bootstrap, bottom plate on the input
 xcb2 top2 bot2 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 250 fF, six times the front gate
-xma2 bot2 fenbl vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ carries the front-gate charging current, with the bottom plate within 30 mV of ground
+xma2 bot2 fenbl vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ carries the front-gate charging current, with the bottom plate within 35 mV of ground
 xmc2 top2 gf vdd top2 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ recharges 250 fF
 xmt2 gf pg2 top2 top2 sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ lifts the front gate
 xmb2 bot2 gf in vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ bottom plate follows the input
@@ -58,9 +58,9 @@ xms in gf bus vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps
 xcdx p1x vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 33 fF, sets the bottom-plate discharge delay
 xcfx fenx vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 33 fF, sets the bottom-plate discharge delay
 
-* Load the start-device gates, so the p1b edge and the charge from the boosted
+* Load the start-device gates, so that the p1b edges and the charge of the boosted
 * nodes move them by less than 50 mV past the rails at ff_cold.
-xcfen fen vss sky130_fd_pr__cap_mim_m3_1 w=3.87 l=3.87 $ about 30 fF, also slows fen so that pg2 and fenb are not kicked
+xcfen fen vss sky130_fd_pr__cap_mim_m3_1 w=3.87 l=3.87 $ about 30 fF, slows fen so that its edge kicks neither fenb nor pg2, and stiffens it against wiring from the boosted nodes
 xcpd p1d vss sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24 $ about 10 fF
 
 * wire loads
