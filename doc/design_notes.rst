@@ -44,6 +44,35 @@ Bootstrap devices above 1.98 V
    bootsw --corner X``, schematic). At ff_cold the 1.9 V supply leaves only 80 mV for ordinary
    logic overshoot, so the margin there is 8 mV.
 
+Bootstrap margin before the drawing
+   At ff_cold the worst bootstrap device had 8 mV of margin, and about 0.6 fF of wiring from fen
+   to bot2 or pg2 would have used it up. The cause was not the kick through xmk2's gate. p1b fell
+   through the gate-drain capacitance of xmf1n while the cal pull-down was off, so fen dipped to
+   -66 mV, then rose in about 40 ps and lifted fenb to 1.972 V. p1d overshot the supply by
+   71 mV through xmi2 in the same way, the falling gate lines pulled the floating bottom plates
+   to -0.3 V and with them the gates of xma1 and xma2, and the gate-line charging current held
+   the bottom plates 50 mV below ground through xma1 and xma2. The fixes are a 30 fF MIM load on
+   fen with xmf1n widened to 2 um to keep its fall time, 10 fF on p1d, xmi4 and xmi7 at
+   1.5/3 um, and xma1 and xma2 at 16 and 8 um. The cal pfet of the enable gate went back to the
+   supply side, because with cal high the node between the two pfets floated at the supply and
+   the rise of p1b lifted it to 2.11 V at ff_cold (a scratch run in cal mode, now 1.94 V).
+
+   The worst device now sees 1.840 V (tt), 1.879 V (ss_hot), 1.917 V (ss_cold) and 1.941 V
+   (ff_cold) (``signoff sim signoff/lynstage.toml bootsw --corner X``, schematic), and at the
+   crossings at most 1.917 V. Scratch runs of the bench with 1 fF from fen, fenb or p1b to each of
+   top1, top2, gate, gf, pg1, pg2, bot1 and bot2 gave at most 1.958 V at ff_cold (fen to pg1),
+   against 2.035 V before (fen to pg2). p1d is now the sensitive net: 1 fF from p1d to pg1 or
+   pg2 gives 1.995 and 1.991 V at ff_cold, so the layout must keep p1d off those nets too. The
+   bootstrap edges start later (the gate line rises 330 ps after p1 at ff_cold instead of
+   247 ps), and the skew moved from -97.7 to -92.1 ps at ff_cold and from -61.7 to -70.8 ps at
+   ss_hot (model bench, extracted core). Other figures moved by under 0.02 mW or 0.2 dB. Other
+   trials at ff_cold: 5 fF on fen gave 1.972 V, 20 fF 1.950 V, a wider xmi2p 1.965 V, wider
+   xma1 and xma2 with the old drivers 2.000 V, and wider enable pull-ups made the gate line fall
+   26 ps later.
+
+   The bootsw bench lists its devices once, each with its gate, drain and source, and a loop
+   forms the three voltages. A node missing from the run withholds the figure.
+
 No place to break the loop
    The opamp sits inside mdac_core, so the core brings the opamp outputs (ampp, ampn) out apart
    from the outputs that carry C_F. The mdac level joins them, and the loop bench puts its
@@ -438,6 +467,54 @@ Smaller logic
    change, with a 0.015 LSB error; on the final form Booth multipliers (``synth -booth``) gave
    6,746 cells and ABC's area script 6,795; a synthesis without ``-noabc`` had again not finished
    mapping after 10 minutes.
+
+One multiplier at its true widths
+   The logic was still 5,405 cells and 55,316 um2 after the flow's synthesis, about four times
+   the MDAC core. The engine now takes a linear first guess of 1/alpha, 4/3 - 7 alpha / 16 from
+   shifts and adds (within 2.4% from alpha 1.3 to 1.8), and two Newton-Raphson steps
+   x + x (1 - alpha x), for which one 18 x 18-bit multiplier forms alpha x and x (1 - alpha x) on
+   alternate conversions 64 to 67, so the first valid output stays at conversion 68. 1/alpha is
+   within 4.2e-6 of the exact value from alpha 1.3 to 1.8, against 5.6e-6 before. The cells went
+   down step by step (flow synthesis on the tt library):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - Cells
+        - um2
+      * - before, ``-noabc``
+        - 5,405
+        - 55,316
+      * - one multiplier, linear guess, true widths
+        - 3,841
+        - 37,502
+      * - calibration registers without reset
+        - 3,326
+        - 36,509
+      * - no output clip, which the widths make dead logic
+        - 3,134
+        - 35,489
+      * - running prefix sum, no read-back through a second 16-to-1 mux
+        - 2,964
+        - 33,496
+      * - 16-bit prefix sums, 18-bit 1/alpha
+        - 2,843
+        - 31,989
+      * - rounding inside the multiplier, 20-bit step
+        - 2,762
+        - 31,339
+      * - the same logic with the flow's stock ABC
+        - 2,503
+        - 29,920
+
+   With the smaller logic the stock ABC script finishes in seconds, where it had not finished in
+   10 minutes before, and gives the smallest netlist, so ``SYNTH_ARGS = -noabc`` is gone. The
+   calibration registers (diff, the prefix sums and the running sum) have no reset, because each
+   is written before it is read and the corrector selects none of them before the solve ends.
+   The reset test still finds no unknown output. ABC's area script gave 4,346 cells and
+   ``-booth`` 37,024 um2 at the same step. Storing beta_j - beta_15/2 once was not tried, because
+   it needs a sixteenth register and a rewrite of fifteen after beta_15 is known.
 
 Routing passes
    Trials of the flow on the smaller logic, several at once on one machine:

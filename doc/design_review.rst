@@ -200,7 +200,10 @@ network, which is not built yet, so they have no cover yet and stand in ``signof
      - The schematic is brought to at most 1.95 V at every corner before the cell is drawn. In
        the layout the clock and enable nets stay off the boosted nets behind a grounded track and
        never under a bootstrap plate, and their couplings are read from the extraction.
-     - BOOTSW_COVER
+     - The bootsw bench (project row bootsw_voltage) at every corner, now at most 1.941 V on the
+       schematic. A scratch run with 1 fF from fen, fenb or p1b to each boosted net gave at most
+       1.958 V at ff_cold (design notes). The bench on the extracted cell and the couplings read
+       from it come with the drawing, which is not built yet.
    * - U2
      - No netlist gave the sampling bus any resistance, and the sub-ADC put all 15 comparators on
        one bus node. A 0.5 um metal-2 bus along 15 comparators would make the far one sample about
