@@ -13,7 +13,7 @@ xladder ladp ladn tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12
 + 0 0 0 0 0 0 0 vdd 0 0 0 0 0 0 0 calp caln vdd 0 ladder
 
 * comparator 8 in its tap phase, top plates in reset
-xcmp busp busn 0 0 tap8 tap8 vcm 0 vdd 0 0 0 0 d db vdd 0 comparator
+xcmp busp busn 0 0 tap8 tap8 vcm vdd vdd 0 0 0 0 d db vdd 0 comparator
 cwire_busp busp 0 20f
 cwire_busn busn 0 20f
 

@@ -51,8 +51,12 @@ xcunitn platen vcm sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=30
 xladder ladp ladn tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 calp caln vdd 0 ladder
 
+* tap enable, as the sub-ADC makes it for one comparator
+xrfn refen p1 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrfp refen p1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
 * comparator 8, trip at zero
-xcmp busp busn gatep gaten tap8 tap8 vcm p1 p1e pc pr 0 0 d db vdd 0 comparator
+xcmp busp busn gatep gaten tap8 tap8 vcm refen p1e pc pr 0 0 d db vdd 0 comparator
 xloadd d vdd 0 logic_load
 xloaddb db vdd 0 logic_load
 

@@ -1,5 +1,5 @@
 * lynstage comparator
-.subckt comparator busp busn gatep gaten refp refn vcm p1 p1e pc pr force_en force_val d db vdd vss
+.subckt comparator busp busn gatep gaten refp refn vcm refen p1e pc pr force_en force_val d db vdd vss
 
 * sample the bus on the boosted gate line
 xsbp busp gatep botp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as the mdac unit switch, equal tau
@@ -16,6 +16,8 @@ xcn topn botn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85  $ 50 fF, as an mdac unit
 * The long inverter sets when the pfet releases against the chain. Against a minimum inverter it
 * moves the sampling instant about 35 ps earlier at tt and 10 ps later at ff_cold, a spread that
 * the resistances alone cannot correct.
+* The inverter stays local. One shared inverter for all fifteen comparators, sized to cross
+* mid-rail at the same instant, took about 4% more Newton iterations in the stage transient.
 xrsn p1eb p1e vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.65 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ sets the pfet release, see above
 xrsp p1eb p1e vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.65 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ sets the pfet release, see above
 xrtp1 topp p1e rtp1 vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.87 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ chain of three, 30 kohm at tt
@@ -27,11 +29,9 @@ xrtn3 rtn2 p1e vcm vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.5 ad=0.122 as=0.12
 xrpp topp p1eb vcm topp sky130_fd_pr__pfet_01v8_lvt w=0.45 l=0.6 ad=0.131 as=0.131 pd=1.48 ps=1.48  $ 51 kohm at tt, 0.33 V of overdrive at ss_cold with no body effect
 xrpn topn p1eb vcm topn sky130_fd_pr__pfet_01v8_lvt w=0.45 l=0.6 ad=0.131 as=0.131 pd=1.48 ps=1.48  $ 51 kohm at tt, 0.33 V of overdrive at ss_cold with no body effect
 
-* move the bottom plates to the taps while p1 is low
+* move the bottom plates to the taps while refen is high
 * pr is not used. The bottom plates stay on their own taps from the end of p1 to the
 * next p1, so the charge that they bring to the bus never depends on a decision.
-xen1 refen p1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xen2 refen p1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xtp botp refen refp vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2 to 4 kohm, settles in 0.3 ns
 xtn botn refen refn vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2 to 4 kohm, settles in 0.3 ns
 
@@ -57,23 +57,20 @@ xron on pc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 xrxp xp pc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum, clears memory
 xrxn xn pc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum, clears memory
 
-* force the decision through the tail, so it follows pc
-xfvn fvb force_val vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xfvp fvb force_val vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* force the decision, so it follows pc
+* A forced low pulls op to force_val itself while pc is high, so it needs no inverter.
 xf1 on force_en f1m vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ beats a full-scale input
 xf2 f1m force_val tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ beats a full-scale input
 xf3 op force_en f0m vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ beats a full-scale input
-xf4 f0m fvb tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ beats a full-scale input
+xf4 f0m pc force_val vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ beats a full-scale input
 
-* hold the decision, both outputs low until the latch resolves
-xd1 d on vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xd2 d db vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xd3 dm on vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xd4 d db dm vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xb1 db op vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xb2 db d vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xb3 bm op vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xb4 db d bm vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* pass the winning output, both low until the latch resolves
+* Each pfet passes one latch node and takes its gate from the other, so it conducts only once
+* op and on are a threshold apart. d and db can never be high together, even while both fall.
+xd1 d on vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ holds d low through the reset
+xd2 op on d vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ d within 0.2 ns of pc at 100 mV
+xb1 db op vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ holds db low through the reset
+xb2 on op db vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ db within 0.2 ns of pc at 100 mV
 
 * wire loads
 cwire_botp botp vss 2f

@@ -8,8 +8,12 @@
 * buffer p1 through two inverters
 xp1an p1b p1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xp1ap p1b p1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xp1bn p1i p1b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 15 tap enables, 30 fF
-xp1bp p1i p1b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp1bn p1i p1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum, times the tap enable against the gate line
+xp1bp p1i p1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* enable the tap switches while p1 is low
+xrfn refen p1i vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 30 tap switches and the line, 85 fF
+xrfp refen p1i vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 30 tap switches and the line, 85 fF
 
 * buffer pc through four inverters
 * The extra delay gives the ladder and the preamplifiers time to settle from the
@@ -26,24 +30,24 @@ xpcdp pci pcd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58
 * compare on taps i and 16-i
 * p1e is not buffered. Its falling edge is the sampling instant, so the 30 top-plate
 * resets (about 50 fF) take the edge itself.
-xc1 busp busn gatep gaten tap1 tap15 vcm p1i p1e pci pr force_en force1 d1 db1 vdd vss comparator
-xc2 busp busn gatep gaten tap2 tap14 vcm p1i p1e pci pr force_en force2 d2 db2 vdd vss comparator
-xc3 busp busn gatep gaten tap3 tap13 vcm p1i p1e pci pr force_en force3 d3 db3 vdd vss comparator
-xc4 busp busn gatep gaten tap4 tap12 vcm p1i p1e pci pr force_en force4 d4 db4 vdd vss comparator
-xc5 busp busn gatep gaten tap5 tap11 vcm p1i p1e pci pr force_en force5 d5 db5 vdd vss comparator
-xc6 busp busn gatep gaten tap6 tap10 vcm p1i p1e pci pr force_en force6 d6 db6 vdd vss comparator
-xc7 busp busn gatep gaten tap7 tap9 vcm p1i p1e pci pr force_en force7 d7 db7 vdd vss comparator
-xc8 busp busn gatep gaten tap8 tap8 vcm p1i p1e pci pr force_en force8 d8 db8 vdd vss comparator
-xc9 busp busn gatep gaten tap9 tap7 vcm p1i p1e pci pr force_en force9 d9 db9 vdd vss comparator
-xc10 busp busn gatep gaten tap10 tap6 vcm p1i p1e pci pr force_en force10 d10 db10 vdd vss comparator
-xc11 busp busn gatep gaten tap11 tap5 vcm p1i p1e pci pr force_en force11 d11 db11 vdd vss comparator
-xc12 busp busn gatep gaten tap12 tap4 vcm p1i p1e pci pr force_en force12 d12 db12 vdd vss comparator
-xc13 busp busn gatep gaten tap13 tap3 vcm p1i p1e pci pr force_en force13 d13 db13 vdd vss comparator
-xc14 busp busn gatep gaten tap14 tap2 vcm p1i p1e pci pr force_en force14 d14 db14 vdd vss comparator
-xc15 busp busn gatep gaten tap15 tap1 vcm p1i p1e pci pr force_en force15 d15 db15 vdd vss comparator
+xc1 busp busn gatep gaten tap1 tap15 vcm refen p1e pci pr force_en force1 d1 db1 vdd vss comparator
+xc2 busp busn gatep gaten tap2 tap14 vcm refen p1e pci pr force_en force2 d2 db2 vdd vss comparator
+xc3 busp busn gatep gaten tap3 tap13 vcm refen p1e pci pr force_en force3 d3 db3 vdd vss comparator
+xc4 busp busn gatep gaten tap4 tap12 vcm refen p1e pci pr force_en force4 d4 db4 vdd vss comparator
+xc5 busp busn gatep gaten tap5 tap11 vcm refen p1e pci pr force_en force5 d5 db5 vdd vss comparator
+xc6 busp busn gatep gaten tap6 tap10 vcm refen p1e pci pr force_en force6 d6 db6 vdd vss comparator
+xc7 busp busn gatep gaten tap7 tap9 vcm refen p1e pci pr force_en force7 d7 db7 vdd vss comparator
+xc8 busp busn gatep gaten tap8 tap8 vcm refen p1e pci pr force_en force8 d8 db8 vdd vss comparator
+xc9 busp busn gatep gaten tap9 tap7 vcm refen p1e pci pr force_en force9 d9 db9 vdd vss comparator
+xc10 busp busn gatep gaten tap10 tap6 vcm refen p1e pci pr force_en force10 d10 db10 vdd vss comparator
+xc11 busp busn gatep gaten tap11 tap5 vcm refen p1e pci pr force_en force11 d11 db11 vdd vss comparator
+xc12 busp busn gatep gaten tap12 tap4 vcm refen p1e pci pr force_en force12 d12 db12 vdd vss comparator
+xc13 busp busn gatep gaten tap13 tap3 vcm refen p1e pci pr force_en force13 d13 db13 vdd vss comparator
+xc14 busp busn gatep gaten tap14 tap2 vcm refen p1e pci pr force_en force14 d14 db14 vdd vss comparator
+xc15 busp busn gatep gaten tap15 tap1 vcm refen p1e pci pr force_en force15 d15 db15 vdd vss comparator
 
 * wire loads
-cwire_p1 p1i vss 15f
+cwire_refen refen vss 15f
 cwire_p1e p1e vss 15f
 cwire_pc pci vss 15f
 .ends subadc
