@@ -79,7 +79,7 @@ pr-low: logic layout
 
 stage-mismatch: logic layout
 	mkdir -p build/records
-	signoff sim $(RECORDS) stage_mismatch --corner tt,ss_hot --samples 6 --out build/records/stage_mismatch \
+	signoff sim $(RECORDS) stage_mismatch --corner tt,ss_hot --samples 6 -j 6 --out build/records/stage_mismatch \
 	    | tee build/records/stage_mismatch.log
 
 model-linearity: logic layout

@@ -176,7 +176,10 @@ Running the model
    * - ``make model-linearity``
      - the model at ss_hot over a ramp of 64 points an LSB, noise off: INL and DNL
    * - ``make model-mismatch``
-     - the model at tt over 100 seeds of unit mismatch at the kit's sigma, noise off
+     - the model at tt and ss_hot over 100 seeds of unit mismatch at the kit's sigma, noise off
+   * - ``make stage-mismatch``
+     - the whole stage at tt and ss_hot in six seeded samples each of the kit's mismatch on every
+       device, calibration and 64 levels
    * - ``make pr-low``
      - the whole stage at ss_hot with pr held low
    * - ``make datasheet``
@@ -411,15 +414,15 @@ core. Their figures are not judged by signoff and are recorded here as they came
        model_lsb was 0.148 LSB.
    * - model linearity over a ramp of 64 points an LSB, noise off (``make model-linearity``,
        ss_hot, model)
-     - DNL within 0.078 LSB and INL within 0.101 LSB of a best-fit line, no missing codes
+     - DNL within 0.078 LSB and INL within 0.117 LSB of a best-fit line, no missing codes
    * - model over 100 seeds of unit mismatch at the kit's sigma of 0.094% for a 50 fF unit,
-       noise off (``make model-mismatch``, tt, model)
-     - error_lsb at most 0.119 LSB (mean 0.060), no seed over 1 LSB
+       noise off (``make model-mismatch``, tt and ss_hot, model)
+     - error_lsb at most 0.103 LSB at tt (mean 0.059) and 0.171 LSB at ss_hot (mean 0.142), no
+       seed over 1 LSB
 
-The pr-low run was made before the logic's code register was added and before 1/alpha went from
-24 to 18 fraction bits. The register leaves every output of the logic unchanged in the
-cosimulation tests, and the shorter reciprocal left every stage figure of the CI run unchanged in
-its fourth decimal.
+The pr-low run was made on an earlier revision, before the logic's code register, the one-multiplier
+solve, the new bootstrap cell and the 36-device comparator. The model records were made on this
+revision's logic and block runs.
 
 Each block's shortest bench was also run once at the crossings of the specification's ranges
 (slow and cold, fast and hot at 1.7 V, and the passives against the transistors), with every row

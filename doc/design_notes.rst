@@ -192,6 +192,39 @@ Ladder shift at ss_hot
    ss_hot), shows at most 0.14 mV of settling error and no dependence on the region beyond
    0.04 mV, so the residue amplifier was not the cause.
 
+Comparator from 44 to 36 devices
+   Two thirds of the stage's MOSFETs were in the 15 comparators, and device evaluation takes
+   three quarters of a stage transient. Three cuts keep every figure:
+
+   - The output latch of two cross-coupled NOR gates (8 devices) became two pass pfets and two
+     pull-downs. xd2 passes op to d with its gate on on, and xb2 passes on to db with its gate on
+     op, so a pfet conducts only once the two latch nodes are a threshold apart. The NOR latch let
+     d and db rise together to 63 to 166 mV while op and on fell together, and the pass pfets
+     hold that overlap to 8 mV. They add 65 to 90 ps at a 1 mV input and nothing at 100 mV.
+   - A forced low pulls op to force_val itself through xf3 and xf4 (gate pc), so the force
+     inverter is gone (6 devices to 4).
+   - One inverter in subadc.sp drives the 30 tap switches in place of 15 local ones, with the p1
+     driver before it made minimum so that refen crosses mid-rail within 2 ps of the old instant
+     at tt.
+
+   A stage transient now holds 946 MOSFETs in place of 1,064. At tt the iterations rose from
+   167,975 to 171,190 and the accepted time points from 35,805 to 36,301, so iterations times
+   MOSFETs fell by 9%, and three 12-period trials of the tt deck run side by side took 4 to 9%
+   less analysis time. The stage figures improved at ss_hot (error_lsb 0.259 to 0.238 LSB,
+   shift_lsb 0.250 to 0.188 LSB) and held at tt (``signoff sim signoff/lynstage.toml stage
+   --corner X``, extracted core). The offset's 3 sigma went from 20.29 to 20.31 mV, kickback
+   moved the outer trip points by 0.1 mV, and a forced decision still beats a full-scale input at
+   every corner (scratch decks on the corner headers). Sharing the tap enable moved the skew by
+   -3 to -7 ps. With the new bootstrap cell as well the skew is +95.9, -74.3, +0.4 and -85.9 ps at
+   tt, ss_hot, ss_cold and ff_cold (``signoff sim signoff/lynstage.toml model --corner X``,
+   extracted core), so the thinnest margin is now 4.1 ps at tt in place of 2.3 ps at ff_cold.
+
+   Not kept: one shared release inverter of p1e for all fifteen comparators, sized to cross at
+   the same instant, saved 28 devices but raised the stage's iterations by 5.6%, which cost more
+   than the devices saved. The top-plate reset chain of three native nfets cannot become one
+   device, because the kit's native model stops at l = 0.908 um, and two devices of 0.9 um moved
+   the skew at ss_hot to -428 ps.
+
 Crossings
 ---------
 
@@ -217,10 +250,10 @@ highest switch resistances there. Every row was met, and no block stopped workin
    * - front switch
      - bootsw
      - vmax_v (at most 1.98 V)
-     - 1.93
-     - 1.77
-     - 1.82
-     - 1.77
+     - 1.917
+     - 1.743
+     - 1.808
+     - 1.760
    * - residue amplifier
      - settle
      - error_mv (at most 1.5 mV)
@@ -252,10 +285,10 @@ highest switch resistances there. Every row was met, and no block stopped workin
    * - comparator
      - offset
      - trip point without mismatch (within 30 mV)
-     - -0.0625
-     - -0.0625
-     - -0.0625
-     - -0.0625
+     - 0.25
+     - 0.25
+     - 0.25
+     - 0.25
    * - ladder
      - ladder_ron
      - ron_calmux_ohm (at most 1000)
@@ -264,8 +297,10 @@ highest switch resistances there. Every row was met, and no block stopped workin
      - 106
      - 87.7
 
-The comparator runs without mismatch there, so its figure only shows that it still decides at
-the middle tap (-0.06 mV is the bisection's step). The loop gain is lowest at fast_hot_low and
+The bootsw, offset and ladder_ron cells were run again on the new bootstrap cell and the
+36-device comparator (``make -j2`` on those twelve runs), and the other cells are from the runs
+before. The comparator runs without mismatch there, so its figure only shows that it still
+decides at the middle tap (0.25 mV is the bisection's step of eight halvings). The loop gain is lowest at fast_hot_low and
 ss_passives_low (2.19 and 2.13), where the settle residue gives alpha near 1.36, just above the
 1.35 that the calibration range allows.
 
@@ -294,8 +329,8 @@ Kit's MIM mismatch smaller than noted
    mismatch samples, with sw_mm_cmim = 4.7e-3 and W and L in um after the 0.15 um edge bias.
    That is 0.094% for a 50 fF unit, not the 0.58% that a term of 2.8% would give. ``make
    model-mismatch`` reads the term from the kit, so the 100 seeds use 0.094%, and the worst
-   calibrated error is 0.119 LSB (model, tt). The bench's fixed unit errors of about 1% stay ten
-   times larger.
+   calibrated error is 0.103 LSB at tt and 0.171 LSB at ss_hot (model, this revision's block
+   runs). The bench's fixed unit errors of about 1% stay ten times larger.
 
 SNDR set by noise in calibration
    With the model's noise on, a full-scale sine gives about 66 dB, against 82 dB with the noise
