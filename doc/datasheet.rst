@@ -237,9 +237,9 @@ of -1.3% to +1.3% so that calibration has real mismatch to remove.
      - ff_cold
    * - error_lsb, input error over 64 levels, slope held at 1 (LSB)
      - at most 1.0
-     - 0.106
-     - 0.259
-     - 0.189
+     - 0.078
+     - 0.241
+     - 0.197
      - 0.075
    * - shift_lsb, change with the ladder taps moved 20 mV (LSB)
      - at most 0.3
@@ -256,19 +256,19 @@ of -1.3% to +1.3% so that calibration has real mismatch to remove.
    * - alpha from calibration
      -
      - 1.4479
-     - 1.4043
+     - 1.4041
      - 1.4583
      - 1.4699
    * - model_lsb, model against transistors (LSB)
      - at most 0.5
-     - 0.024
-     - 0.145
-     - 0.094
+     - 0.023
+     - 0.149
+     - 0.096
      - 0.061
    * - model alpha minus transistor alpha
      -
-     - -0.0008
-     - -0.0006
+     - -0.0009
+     - -0.0003
      - -0.0009
      - -0.0009
 
@@ -283,14 +283,14 @@ of -1.3% to +1.3% so that calibration has real mismatch to remove.
      - ff_cold
    * - HD3, 200 mVpp residue, region 8 (hd3, extracted), dBc
      - at most -56
-     - -80.2
-     - -76.9
+     - -80.4
+     - -77.1
      - -77.6
      - -82.5
    * - settling error at the strobe (settle, extracted), mV
      - at most 1.5
-     - 0.020
-     - 0.365
+     - 0.021
+     - 0.366
      - 0.140
      - 0.001
    * - phase margin (loop, extracted), deg
@@ -307,16 +307,16 @@ of -1.3% to +1.3% so that calibration has real mismatch to remove.
      -
    * - sampling skew, comparators after the MDAC (skew deck in the model bench, extracted), ps
      - within 100
-     - +86.2
-     - -61.7
+     - +95.9
+     - -74.3
      - +0.4
-     - -97.7
+     - -85.9
    * - worst bootstrap device voltage (bootsw, schematic), V
      - at most 1.98
-     - 1.882
-     - 1.887
-     - 1.927
-     - 1.972
+     - 1.840
+     - 1.879
+     - 1.917
+     - 1.941
 
 .. list-table:: Figures at one corner
    :header-rows: 1
@@ -326,13 +326,20 @@ of -1.3% to +1.3% so that calibration has real mismatch to remove.
      - Value
    * - comparator offset, 3 sigma of 30 seeded samples, before trim (offset, tt, schematic)
      - within 30 mV
-     - -19.5 to +20.3 mV (mean +0.4, sigma 6.6)
+     - -21.6 to +22.2 mV (mean +0.3, sigma 7.3)
    * - power from the supply, references and ladder at 20 MS/s (power, tt, extracted)
      - at most 5 mW
-     - 1.452 mW
+     - 1.455 mW
    * - MDAC core area (layout)
      - reported
      - 14,610 um2 (98.5 x 148.3 um)
+   * - logic cells and their area on sky130hd, routed, without fill, decap, tap and antenna
+       cells (flow)
+     - reported
+     - 2,580 cells, 31,843 um2, on a die of 275.5 x 275.5 um (75,900 um2) at 45% utilization
+
+The drawn core and the routed logic together take 46,453 um2 of cells. The bootstrap switches,
+the MDAC switches, the ladder and the comparators are schematics and are not counted yet.
 
 .. list-table:: Real-number model (bench model), after calibration, 9.702 MHz full-scale sine, 4096 points, noise on
    :header-rows: 1
@@ -343,30 +350,42 @@ of -1.3% to +1.3% so that calibration has real mismatch to remove.
      - ss_hot
      - ss_cold
      - ff_cold
-   * - SNDR, dB
+   * - SNDR with the 12-bit back end, dB
      - at least 57
      - 66.2
-     - 66.4
-     - 67.7
+     - 66.2
+     - 67.3
      - 66.9
-   * - SFDR, dB (stretch row)
+   * - SFDR with the 12-bit back end, dB (stretch row)
      - at least 68
-     - 69.6
-     - 70.0
-     - 71.1
+     - 69.7
+     - 69.8
+     - 70.3
      - 70.9
+   * - SNDR of the 10-bit output word, D rounded to 1.5625 mV, dB (project row)
+     - at least 59
+     - 60.6
+     - 60.6
+     - 60.9
+     - 60.7
    * - alpha of the forced MDAC
      -
      - 1.4472
-     - 1.4062
-     - 1.4583
+     - 1.4060
+     - 1.4582
      - 1.4692
    * - settling time constant tau, ns
      -
-     - 2.64
+     - 2.65
      - 3.88
      - 3.38
      - 2.13
+
+The first two rows are figures of the stage with the testbench's 12-bit back end, whose output D
+resolves 97.66 uV. A user of the whole 10-bit ADC sees D rounded to whole input LSBs of
+1.5625 mV, whose ideal SNDR for a full-scale sine is 61.96 dB, and the third row gives the SNDR of
+that word (``lynstage.figures.sndr_output_db``). The word is not clipped to 10 bits, so the
+full-scale sine keeps its peaks at +-512 LSB.
 
 .. list-table:: Logic (benches logic and flow, no analog corner)
    :header-rows: 1
@@ -385,17 +404,21 @@ of -1.3% to +1.3% so that calibration has real mismatch to remove.
      - 0
    * - worst setup slack, slow and fast corners, 5% derate
      - at least 0 ns
-     - 0.239 ns (slow, strobe fall to the cal output)
+     - 0.241 ns (slow, strobe fall to the cal output)
    * - worst hold slack, slow and fast corners, 5% derate
      - at least 0 ns
-     - 0.233 ns (fast)
+     - 0.199 ns (fast)
+   * - cells and cell area, routed, without fill, decap, tap and antenna cells
+     - reported
+     - 2,580 cells, 31,843 um2
 
 The logic is constrained at the stage's own clock, a 50 ns strobe that is high for 0.7 ns, with
 port budgets taken from the phases: decisions valid from 24.5 ns until 0.5 ns after the strobe
 rise, the code captured at the strobe rise, and the calibration mux, swap and cal due 1.8 ns after
 the strobe fall, before p1 rises. The short output budget is the tight one, so the clock period
-itself leaves the arithmetic tens of nanoseconds of margin. The flow's synthesis gives 5,405 cells
-on sky130hd in the CI run.
+itself leaves the arithmetic tens of nanoseconds of margin. The flow synthesizes with its stock
+ABC script. The 270 calibration flip-flops, the one multiplier and the 16-to-1 selection of the
+prefix sums take most of the area.
 
 Long records
 ------------
@@ -419,6 +442,81 @@ core. Their figures are not judged by signoff and are recorded here as they came
        noise off (``make model-mismatch``, tt and ss_hot, model)
      - error_lsb at most 0.103 LSB at tt (mean 0.059) and 0.171 LSB at ss_hot (mean 0.142), no
        seed over 1 LSB
+
+The stage mismatch record (``make stage-mismatch``) runs the whole stage with the kit's
+mismatch on every device, in six seeded samples at tt and at ss_hot, on the extracted core.
+Each sample calibrates and converts the 64 levels once, without the shifted run or the model.
+Every sample met the 1 LSB limit of error_lsb. offset_lsb is the mean offset of the 64 levels,
+which error_lsb removes and which calibration does not measure.
+
+.. list-table:: Stage with mismatch (make stage-mismatch, extracted core)
+   :header-rows: 1
+
+   * - Corner
+     - Seed
+     - alpha
+     - offset_lsb
+     - error_lsb (at most 1.0)
+   * - tt
+     - 1
+     - 1.4466
+     - -2.60
+     - 0.035
+   * - tt
+     - 2
+     - 1.4427
+     - -2.11
+     - 0.078
+   * - tt
+     - 3
+     - 1.4405
+     - -0.50
+     - 0.062
+   * - tt
+     - 4
+     - 1.4520
+     - +1.81
+     - 0.069
+   * - tt
+     - 5
+     - 1.4495
+     - +1.94
+     - 0.062
+   * - tt
+     - 6
+     - 1.4504
+     - +1.58
+     - 0.077
+   * - ss_hot
+     - 1
+     - 1.4028
+     - -2.61
+     - 0.302
+   * - ss_hot
+     - 2
+     - 1.3985
+     - -2.16
+     - 0.280
+   * - ss_hot
+     - 3
+     - 1.3960
+     - -0.55
+     - 0.261
+   * - ss_hot
+     - 4
+     - 1.4089
+     - +1.76
+     - 0.239
+   * - ss_hot
+     - 5
+     - 1.4063
+     - +1.84
+     - 0.289
+   * - ss_hot
+     - 6
+     - 1.4071
+     - +1.52
+     - 0.297
 
 The pr-low run was made on an earlier revision, before the logic's code register, the one-multiplier
 solve, the new bootstrap cell and the 36-device comparator. The model records were made on this

@@ -212,9 +212,11 @@ Comparator from 44 to 36 devices
    MOSFETs fell by 9%, and three 12-period trials of the tt deck run side by side took 4 to 9%
    less analysis time. The stage figures improved at ss_hot (error_lsb 0.259 to 0.238 LSB,
    shift_lsb 0.250 to 0.188 LSB) and held at tt (``signoff sim signoff/lynstage.toml stage
-   --corner X``, extracted core). The offset's 3 sigma went from 20.29 to 20.31 mV, kickback
-   moved the outer trip points by 0.1 mV, and a forced decision still beats a full-scale input at
-   every corner (scratch decks on the corner headers). Sharing the tap enable moved the skew by
+   --corner X``, extracted core). The offset's 3 sigma rose from 20.29 to 22.15 mV (sigma 6.6
+   to 7.3 mV over the same 30 seeds, ``signoff sim signoff/lynstage.toml offset --corner tt``,
+   schematic), within its 30 mV. Kickback moved the outer trip points by 0.1 mV, and a forced
+   decision still beats a full-scale input at every corner (scratch decks on the corner
+   headers). Sharing the tap enable moved the skew by
    -3 to -7 ps. With the new bootstrap cell as well the skew is +95.9, -74.3, +0.4 and -85.9 ps at
    tt, ss_hot, ss_cold and ff_cold (``signoff sim signoff/lynstage.toml model --corner X``,
    extracted core), so the thinnest margin is now 4.1 ps at tt in place of 2.3 ps at ff_cold.
@@ -353,13 +355,104 @@ Ladder fault
    36.6 to 40.1 dB at the four corners (``signoff run signoff/lynstage.toml --only faults``,
    extracted core), against at least 57 dB.
 
-CPU minutes of the CI run
--------------------------
+CPU budget
+----------
 
-These are the CPU minutes of every simulator and flow tool in the CI run of ``.ci/run`` on a clean
-clone of this revision (8 cores, both configurations, summed over corners and samples). They were
-read from the processes every second, so runs under a second show as under 0.1, and the flow's
-figure is the one that its script prints.
+CI must fit in 200 CPU minutes (user and system of the whole ``.ci/run``), so that a 2-core
+machine still finishes within its 120 minutes, and should come to about 160. The last run before
+these cuts took 263.9 CPU minutes in the benches alone, 199.8 of them in the stage's eight
+transients. CPU minutes move by a fifth or more with the machine's load and the day, so each cut
+below is judged first by its work: Newton iterations and accepted time points (``rusage all`` in
+the stage logs), MOSFETs in the stage deck, and the logic's cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cut
+     - Work before
+     - Work after
+     - What it saved
+   * - Logic with one multiplier at its true widths, stock ABC (see Logic)
+     - 5,405 cells
+     - 2,503 cells after synthesis, 2,580 routed
+     - flow from 18.6 to 23.5 CPU minutes to 6.3 (the flow's own count in this CI run)
+   * - Comparator from 44 to 36 devices (see Sub-ADC and ladder)
+     - 1,064 MOSFETs a stage transient, 167,975 iterations at tt
+     - 946 MOSFETs, 171,190 iterations at tt
+     - iterations times MOSFETs 9% lower; 4 to 9% less analysis time in side-by-side trials
+   * - signoff on half the cores (``signoff run -j`` in ``.ci/run``)
+     - 12 or more simulators on 8 cores while the stage ran
+     - 8 simulators on 8 cores
+     - the same work at less CPU time per iteration (below)
+
+The stage command starts its two transients together but holds one of signoff's cores, so with
+every core given to signoff the four stage corners and the short benches put 12 or more
+simulators on 8 cores. A 20-period trial of the tt stage deck took 107 s of CPU time alone on one
+core, 125 and 126 s each when two shared one core, and 112 to 125 s each when four ran on four
+cores beside three other simulators. ``.ci/run`` therefore gives signoff half the cores, at least
+two, so the stage's eight transients run on eight cores. The run took 33 minutes on 8 cores
+against 43 before. On a 2-core machine signoff gets two cores, the two stage corners then share
+them four ways, and the run is bound by its CPU minutes, about 80 to 95 minutes.
+
+In this CI run each stage transient took 5.4 ms of CPU time a Newton iteration (15.7 CPU minutes
+for 174,861 iterations at tt), against about 8 to 9 ms in the last run before the cuts (22.8 to
+25.5 CPU minutes a transient for 156,000 to 182,000 iterations), so most of the stage's saving comes from the lower load and
+only about a tenth from its fewer devices. The iterations themselves rose by 2 to 4% with the
+new comparator and bootstrap cells (174,861 at tt against 167,975 before both).
+
+.. list-table:: Stage transients in this CI run (``rusage all``)
+   :header-rows: 1
+
+   * - Corner
+     - Run
+     - Iterations
+     - Accepted time points
+     - Rejected time points
+     - CPU minutes
+   * - tt
+     - nominal, shifted
+     - 174,861, 174,595
+     - 37,223, 37,226
+     - 8,222, 8,193
+     - 15.7, 15.7
+   * - ss_hot
+     - nominal, shifted
+     - 164,702, 164,799
+     - 35,466, 35,467
+     - 7,614, 7,676
+     - 14.9, 15.0
+   * - ss_cold
+     - nominal, shifted
+     - 174,684, 174,256
+     - 36,938, 36,922
+     - 7,457, 7,394
+     - 15.4, 14.8
+   * - ff_cold
+     - nominal, shifted
+     - 181,878, 182,021
+     - 38,554, 38,503
+     - 8,225, 8,312
+     - 15.9, 15.8
+
+A stage transient holds 946 MOSFETs: 15 comparators of 36 (540), the sub-ADC's clock buffers
+(14), mdac_switches (238), two bootstrap switches of 37 (74), the extracted core (40), the
+ladder (30) and the next-stage load (10).
+
+Not taken: the model bench and its planted fault, which reruns the block simulations at four
+corners, took 4.7 and 5.5 CPU minutes, about 1.2 a corner, and more than half of each corner is
+the skew deck, which spends most of its time reading the whole stage. A shared release inverter
+of p1e and a one-device top-plate reset chain in the comparator are described under Sub-ADC and
+ladder. The bench-level time points were looked at in a 20-period trial of the tt deck: 262
+accepted points a period, about 15 to 20 around each of the ten clock edges and 40 in the quiet
+parts of track and amplify, where the 1 ns step limit holds them. A 2 ns limit was already
+rejected for moving residues by 0.09 mV, and the edges are the bench's 100 ps phases, so nothing
+was cut there.
+
+These are the CPU minutes of the final CI run of ``.ci/run`` on a clean clone of this revision
+(8 cores, both configurations, summed over corners and samples). The whole figure is what the run
+prints at its end (``times`` of the script, which holds every tool it waited for). The benches'
+figures were read from the processes every second, so runs under a second show as under 0.1.
+The stage's figure is its own count, and the flow's too.
 
 .. list-table::
    :header-rows: 1
@@ -371,43 +464,43 @@ figure is the one that its script prints.
    * - lynstage
      - stage
      - 4 corners, two transients and the model's block runs each
-     - 199.8 (50.2 tt, 46.7 ss_hot, 50.7 ss_cold, 52.1 ff_cold)
+     - 125.9 (32.1 tt, 30.5 ss_hot, 30.9 ss_cold, 32.4 ff_cold)
    * - lynstage
      - flow
      - once, one thread
-     - 23.5 (the flow's own count of its tools)
-   * - lynstage
-     - model
-     - 4 corners, block runs and the model
-     - 10.5
-   * - lynstage
-     - offset
-     - 30 seeded samples at tt
-     - 8.4
-   * - lynstage
-     - hd3
-     - 4 corners
-     - 7.4
+     - 6.3
    * - lynstage
      - model under the planted ladder fault
      - 4 corners
-     - 7.3
+     - 5.5
+   * - lynstage
+     - model
+     - 4 corners, block runs and the model
+     - 4.7
+   * - lynstage
+     - offset
+     - 30 seeded samples at tt
+     - 4.4
+   * - lynstage
+     - hd3
+     - 4 corners
+     - 3.3
    * - lynstage
      - power
      - tt
-     - 3.3
-   * - lynstage
-     - settle
-     - 4 corners
-     - 1.4
+     - 1.7
    * - lynstage
      - settle under the planted opamp fault
      - 4 corners
-     - 1.1
+     - 0.8
+   * - lynstage
+     - settle
+     - 4 corners
+     - 0.7
    * - lynstage
      - bootsw
      - 4 corners
-     - 0.3
+     - 0.2
    * - lynstage
      - logic, and under the planted logic fault
      - once each
@@ -419,37 +512,22 @@ figure is the one that its script prints.
    * - mdac_core
      - settle
      - 4 corners
-     - 0.9
+     - 0.7
+   * - mdac_core
+     - drc, lvs, pex and the planted layout fault
+     - once each
+     - 0.1
    * - all
-     - every bench but the flow
-     - 
-     - 240.4
+     - installs, build, tests, signoff itself and runs too short to sample
+     -
+     - 1.7
    * - all
-     - every bench
-     - 
-     - 263.9
+     - the whole ``.ci/run``
+     -
+     - 156.2
 
-The whole of ``.ci/run`` took 43 minutes on 8 cores. The benches took 263.9 CPU minutes, 63.9 over
-the budget of 200, and the stage took 46.7 to 52.1 a corner, over its 40 at every corner. The
-benches are not over because they do more work than before but because the same work took more
-CPU time on this day's machine:
-
-- Against the CI run of the revision before the smaller logic (222.6 CPU minutes), the flow fell
-  from 34.5 to 23.5 and the offset bench runs a fifth fewer transients. The stage's analog decks
-  are the same, yet each stage transient took 22.8 to 25.5 CPU minutes here against 17.6 to 19.8
-  then.
-- A CI run of this revision with KLU in the skew deck, an hour earlier, took 226.6 CPU minutes in
-  the benches: 175.6 in the stage (20.1 to 22.4 a transient), 19.2 in the flow, 6.1 in the model
-  bench and 4.8 in the model fault.
-- A 20-period trial of the tt stage deck took 139 to 164 s of analysis earlier the same day with
-  two to five other runs on the machine, and 166 s with nothing else running after this CI run.
-- An earlier trial found the same tt stage run at 38.7 CPU minutes beside five other runs and
-  53.2 beside twelve (see "Stage CPU time, second look").
-
-So a CPU minute here varies by a fifth or more with the load and the day. The stage alone took
-154.2, 175.6 and 199.8 CPU minutes in these three runs for the same decks, and everything else
-68.4 before the smaller logic and 51.0 and 64.1 after it. The budget stays unmet in this run and
-is written down here as measured.
+The run took 33 minutes on 8 cores and ended in SIGNOFF PASS for lynstage and SIGNOFF OPEN for
+mdac_core, whose only open row is core_settling.
 
 Logic
 -----

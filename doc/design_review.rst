@@ -142,8 +142,8 @@ Third round: the drawn core, the model and the CPU budget
        short bench.
      - The stage bench prints its CPU minutes at every corner, and the design notes record every
        bench's CPU minutes from the CI run. The model's sndr row comes from the short model
-       bench, and the planted model fault aims at it. The budget is not met: the final CI run
-       took 263.9 CPU minutes in the benches, and the design notes say why.
+       bench, and the planted model fault aims at it. The final CI run took 156.2 CPU minutes
+       in all (finding U3).
    * - T2
      - Unit errors written as 50 fF x (1 + e_k) erased the capacitor corner of the sampling units
        and left it on the feedback units, so alpha fell to about 1.25 at ss_hot.
@@ -220,7 +220,11 @@ network, which is not built yet, so they have no cover yet and stand in ``signof
      - serious
      - The budget is closed before the drawing by named cuts, each measured in Newton iterations,
        time points and MOSFET counts, and every drawn block uses the fewest fingers that fit.
-     - CPU_COVER
+     - ``.ci/run`` prints its own CPU minutes at its end, and the design notes record them with
+       every bench's minutes, the stage's iterations and time points, the MOSFET counts and the
+       logic's cells for each CI run. The cuts so far: the logic from 5,405 to 2,580 cells, the
+       comparator from 44 to 36 devices, and signoff on half the cores. The final CI run took
+       156.2 CPU minutes. The drawn blocks' extracted MOSFET counts come with the drawing.
    * - U4
      - A slice that holds both sides of a unit cannot reach the core's bottom-plate ports, which
        lie 67.7 um apart for unit 1 and 1.7 um for unit 16, with wires of equal length.

@@ -33,13 +33,14 @@ make test       # builds the logic and runs the tests
 ```
 
 `make stage` builds the logic and the layout, then runs `signoff sim signoff/lynstage.toml stage
---corner tt`: two transients of the whole stage side by side, which take 18 to 26 CPU minutes
-each by the machine's load, and the model at the same 64 levels on the parameters of its block simulations. `make
-signoff` runs every check of the stage configuration at every corner, and `.ci/run` does the
-whole of CI, including `signoff run signoff/mdac_core.toml` on the drawn core. Outside CI, `make
-crossings` runs the short benches at the crossings of the specification's ranges, `make pr-low`,
-`make model-linearity` and `make model-mismatch` make the long records, `make flow` runs the
-logic's flow alone, and `make datasheet` draws the datasheet's plots.
+--corner tt`: two transients of the whole stage side by side, which take 12 to 15 CPU minutes
+each on an idle machine and more under load, and the model at the same 64 levels on the
+parameters of its block simulations. `make signoff` runs every check of the stage configuration at
+every corner, and `.ci/run` does the whole of CI, including `signoff run signoff/mdac_core.toml`
+on the drawn core, and prints its own CPU minutes at the end. Outside CI, `make crossings` runs
+the short benches at the crossings of the specification's ranges, `make pr-low`, `make
+stage-mismatch`, `make model-linearity` and `make model-mismatch` make the long records, `make
+flow` runs the logic's flow alone, and `make datasheet` draws the datasheet's plots.
 
 You need these tools, which the machine image provides:
 
@@ -63,52 +64,57 @@ run signoff/lynstage.toml` and `signoff run signoff/mdac_core.toml`, whole). "Ex
 that the MDAC core was simulated from its extracted layout and every other block from its
 schematic with estimated wire loads. "Model" means the real-number model with the parameters of
 its block simulations at the same corner. Stage and model figures are taken after calibration,
-and the others with no calibration. A figure is the worst over the corners listed. The stage's run ends
-in SIGNOFF PASS, and the core's in SIGNOFF OPEN, because its row core_settling stands in
-`signoff/pending`. The datasheet has every figure
-at every corner.
+and the others with no calibration. A figure is the worst over the corners listed. The stage's
+run ends in SIGNOFF PASS, and the core's in SIGNOFF OPEN, because its row core_settling stands in
+`signoff/pending`. The datasheet has every figure at every corner.
 
 | row | figure | limit | result | corners | source |
 |---|---|---|---|---|---|
-| convert_typical | stage.error_lsb | at most 1.0 LSB | 0.106 LSB | tt | extracted core |
-| input_error | stage.error_lsb | at most 1.0 LSB | 0.259 LSB | tt, ss_hot, ss_cold, ff_cold | extracted core |
+| convert_typical | stage.error_lsb | at most 1.0 LSB | 0.078 LSB | tt | extracted core |
+| input_error | stage.error_lsb | at most 1.0 LSB | 0.241 LSB | tt, ss_hot, ss_cold, ff_cold | extracted core |
 | ladder_shift | stage.shift_lsb | at most 0.3 LSB | 0.250 LSB | tt, ss_hot, ss_cold, ff_cold | extracted core |
-| model_agreement | stage.model_lsb | at most 0.5 LSB | 0.145 LSB | tt, ss_hot, ss_cold, ff_cold | model against extracted core |
-| sndr | model.sndr_db | at least 57 dB | 66.2 dB | tt, ss_hot, ss_cold, ff_cold | model |
-| sfdr (stretch) | model.sfdr_db | at least 68 dB | 69.6 dB | tt, ss_hot, ss_cold, ff_cold | model |
-| hd3 | hd3.hd3_dbc | at most -56 dBc | -76.9 dBc | tt, ss_hot, ss_cold, ff_cold | extracted core |
-| settling | settle.error_mv | at most 1.5 mV | 0.365 mV | tt, ss_hot, ss_cold, ff_cold | extracted core |
-| core_settling | settle.error_mv | at most 1.5 mV | 0.365 mV (open, see below) | tt, ss_hot, ss_cold, ff_cold | extracted core |
+| model_agreement | stage.model_lsb | at most 0.5 LSB | 0.149 LSB | tt, ss_hot, ss_cold, ff_cold | model against extracted core |
+| sndr | model.sndr_db | at least 57 dB | 66.2 dB | tt, ss_hot, ss_cold, ff_cold | model, 12-bit back end |
+| sfdr (stretch) | model.sfdr_db | at least 68 dB | 69.7 dB | tt, ss_hot, ss_cold, ff_cold | model, 12-bit back end |
+| hd3 | hd3.hd3_dbc | at most -56 dBc | -77.1 dBc | tt, ss_hot, ss_cold, ff_cold | extracted core |
+| settling | settle.error_mv | at most 1.5 mV | 0.366 mV | tt, ss_hot, ss_cold, ff_cold | extracted core |
+| core_settling | settle.error_mv | at most 1.5 mV | 0.366 mV (open, see below) | tt, ss_hot, ss_cold, ff_cold | extracted core |
 | loop_stability | loop.phase_margin_deg | at least 60 deg | 113.2 deg | tt, ss_hot, ss_cold, ff_cold | extracted core |
 | noise | noise.input_uvrms | at most 250 uVrms | 183.8 uVrms | tt, ss_hot | extracted core, estimate from .noise plus kT/C |
-| comparator_offset | offset.offset_mv, 3 sigma of 30 seeded samples | within 30 mV | -19.5 to +20.3 mV | tt | schematic, before trim |
-| power | power.total_mw | at most 5 mW | 1.45 mW | tt | extracted core |
+| comparator_offset | offset.offset_mv, 3 sigma of 30 seeded samples | within 30 mV | -21.6 to +22.2 mV | tt | schematic, before trim |
+| power | power.total_mw | at most 5 mW | 1.455 mW | tt | extracted core |
 | logic_bench | logic.failures | 0 | 0 | once | logic around the model |
 | logic_reset | logic.reset_unknowns | 0 | 0 | once | logic in Icarus |
 | flow_violations | flow.violations | 0 | 0 | once | logic on sky130hd, routed |
-| flow_setup_slack | flow.setup_slack_ns | at least 0 ns | 0.239 ns | slow and fast, 5% derate | logic on sky130hd, routed |
-| flow_hold_slack | flow.hold_slack_ns | at least 0 ns | 0.233 ns | slow and fast, 5% derate | logic on sky130hd, routed |
+| flow_setup_slack | flow.setup_slack_ns | at least 0 ns | 0.241 ns | slow and fast, 5% derate | logic on sky130hd, routed |
+| flow_hold_slack | flow.hold_slack_ns | at least 0 ns | 0.199 ns | slow and fast, 5% derate | logic on sky130hd, routed |
 | calmux_ron (project) | ladder_ron.ron_calmux_ohm | at most 1000 ohm | 107 ohm | tt, ss_hot, ss_cold, ff_cold | schematic |
 | prshort_ron (project) | settle.ron_prshort_ohm | at most 10 kohm | 4.19 kohm | tt, ss_hot, ss_cold, ff_cold | schematic |
 | opamp_load_noise (project) | opamp_noise.rload_share_pct | at least 2% | 4.96% | tt, ss_hot, ss_cold, ff_cold | opamp schematic |
-| skew (project) | model.skew_ps | within 100 ps | -97.7 to +86.2 ps | tt, ss_hot, ss_cold, ff_cold | extracted core |
-| bootsw_voltage (project) | bootsw.vmax_v | at most 1.98 V | 1.972 V | tt, ss_hot, ss_cold, ff_cold | schematic |
-| area | mdac_core.area_um2 | reported | 14,610 um2 (98.5 x 148.3 um) | | layout |
+| skew (project) | model.skew_ps | within 100 ps | -85.9 to +95.9 ps | tt, ss_hot, ss_cold, ff_cold | extracted core |
+| bootsw_voltage (project) | bootsw.vmax_v | at most 1.98 V | 1.941 V | tt, ss_hot, ss_cold, ff_cold | schematic |
+| sndr_output (project) | model.sndr_output_db | at least 59 dB | 60.6 dB | tt, ss_hot, ss_cold, ff_cold | model, output word rounded to 10 bits |
+| core area | mdac_core.area_um2 | reported | 14,610 um2 (98.5 x 148.3 um) | | layout |
+| logic area | flow.cells, flow.area_um2 | reported | 2,580 cells, 31,843 um2 | | logic on sky130hd, routed |
 
-The stage runs give the 16 units fixed errors between -1.3% and +1.3% (units 1 to 8 large, 9 to
-16 small), applied to the kit capacitors with `alter`, so calibration has real mismatch to
-remove. DRC (KLayout and Magic) is clean and LVS matches on the drawn core. The row
-core_settling is met on the extracted core at every corner, but signoff keeps it open because the
-settle bench also simulates bootsw and mdac_switches, which stay schematics. The four planted
-faults are caught in the same runs: `tests/faults/core_tail_unscaled.patch` (the opamp tail drawn
-as a 1:1 mirror) by the settle bench, `tests/faults/core_exit_track.patch` (feedback units led out
-on a track that sampling units use) by LVS, `tests/faults/ladder_segment_narrow.patch` (the middle
-ladder segment drawn at the 1.41 um width) by the model bench's SNDR, and
-`tests/faults/logic_mid_unhalved.patch` (the corrector subtracting beta_15 unhalved) by the logic
-bench. The whole of `.ci/run` took 43 minutes on 8 cores and 263.9 CPU
-minutes in the benches, 23.5 of them in the logic's flow, so it is over its budget of 200.
-The stage's unchanged transients alone took 154.2 to 199.8 CPU minutes in three CI runs on one
-day, as the machine's speed changed; the design notes break this down by bench.
+sndr and sfdr are figures of the stage with the 12-bit back end of the testbench, whose output D
+resolves 97.66 uV. A user of the whole 10-bit ADC sees D rounded to 1.5625 mV, whose ideal SNDR
+is 61.96 dB, and sndr_output gives that figure. The stage runs give the 16 units fixed errors
+between -1.3% and +1.3% (units 1 to 8 large, 9 to 16 small), applied to the kit capacitors with
+`alter`, so calibration has real mismatch to remove. DRC (KLayout and Magic) is clean and LVS
+matches on the drawn core. The row core_settling is met on the extracted core at every corner,
+but signoff keeps it open because the settle bench also simulates bootsw and mdac_switches, which
+stay schematics until the sampling network is drawn. The four planted faults are caught in the
+same runs: `tests/faults/core_tail_unscaled.patch` (the opamp tail drawn as a 1:1 mirror) by the
+settle bench, `tests/faults/core_exit_track.patch` (feedback units led out on a track that
+sampling units use) by LVS, `tests/faults/ladder_segment_narrow.patch` (the middle ladder segment
+drawn at the 1.41 um width) by the model bench's SNDR, and `tests/faults/logic_mid_unhalved.patch`
+(the corrector subtracting beta_15 unhalved) by the logic bench.
+
+The whole of `.ci/run` took 156.2 CPU minutes (user and system, as the run prints at its end) and
+33 minutes on 8 cores, within its budget of 200. The stage's eight transients took 125.9 of them
+and the logic's flow 6.3. The design notes give every bench's CPU minutes and the cuts that
+brought the run from 264 CPU minutes in the benches alone.
 
 ## Stage ports
 
