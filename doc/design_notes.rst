@@ -799,3 +799,13 @@ Unit errors set with alter
 meas lines read as figures
    Every ``meas`` prints ``name = value``, which signoff reads as a figure. The benches echo only
    the figures they mean, after ``linearize`` and vector indexing.
+
+Trials outside signoff
+   signoff runs ngspice with ``set ngbehavior=hsa`` in its init file. A deck copied out of a
+   signoff run and run by plain ngspice gave the bootsw figure 1.97242 V in place of 1.97175 V,
+   and the same only with ``set ngbehavior=hsa`` and ``set ng_nomodcheck`` in a ``.spiceinit``
+   beside it. Without that mode, ngspice also spent 15 to 23 s expanding the stage's subcircuits
+   in place of 2 to 3 s. The analysis took the same iterations either way, and its CPU time
+   differed by less than the spread between repeated runs, which reached a third on a shared
+   machine (98 to 158 s for the same 20-period trial), so trials are compared by iterations and
+   run side by side.
