@@ -1,27 +1,50 @@
 * lynstage bootstrap device voltages
 
-* supplies and levels
-vvdd vdd 0 {vdd}
-vvcm vcm 0 {vcm}
-vcal cal_src 0 0
-rcal cal_src cal 50
+.include $ROOT/cells/wiring.sp
+.include $ROOT/cells/mdac.sp
+.include $ROOT/benches/bus_load.sp
 
-* p1 through 50 ohm, 100 ps edges, 20 MS/s
+* supplies and levels, 50 ohm each
+vvdd vdd 0 {vdd}
+vvcm vcm_src 0 {vcm}
+rvcm vcm_src vcm 50
+vvrefp vrefp_src 0 {vrefp}
+rvrefp vrefp_src vrefp 50
+vvrefn vrefn_src 0 {vrefn}
+rvrefn vrefn_src vrefn 50
+vvcmi vcmi_src 0 1.1
+rvcmi vcmi_src vcmi 50
+vlow low_src 0 0
+rlow low_src low 50
+rcal low_src cal 50
+
+* phases through 50 ohm, 100 ps edges, 20 MS/s
 vp1 p1_src 0 pulse(0 {vdd} 0.95n 100p 100p 21.4n 50n)
 rp1 p1_src p1 50
+vp1e p1e_src 0 pulse(0 {vdd} 0.95n 100p 100p 20.9n 50n)
+rp1e p1e_src p1e 50
+vpr pr_src 0 pulse(0 {vdd} 49.25n 100p 100p 1.3n 50n)
+rpr pr_src pr 50
 
-* input held at 1.3 V through 50 ohm
+* positive input held at 1.3 V, negative at 0.5 V, 50 ohm each
 vin in_src 0 1.3
 rin in_src in 50
+vinn inn_src 0 0.5
+rinn inn_src inn 50
 
-* front switch with one side of the stage as its load
+* front switches, the one under test on the positive side
 xboot in bus gate p1 cal vdd 0 bootsw
-cwire_bus bus 0 20f
-cwire_gate gate 0 10f
+xbootn inn bootbusn bootgaten p1 cal vdd 0 bootsw
 
-* unit switches on the gate line, 16 MDAC units and 15 comparators
-xunit plate gate bus 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=31
-xcunit plate vcm sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=31
+* bus and gate lines between the blocks
+xwire bus bootbusn gate bootgaten busp busn gatep gaten
++ rowbusp rowbusn rowgatep rowgaten 0 sampling_wiring
+
+* MDAC with its units idle, and the comparators' sampling networks
+xmdac busp busn gatep gaten low low low low low low low low low low low low low low low
++ low low low low low low low low low low low low low low low
++ low p1 p1e low pr vrefp vrefn vcmi outp outn vdd 0 mdac
+xcomparators rowbusp rowbusn rowgatep rowgaten vcm 0 bus_load
 
 .control
 set num_threads=1

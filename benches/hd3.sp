@@ -1,5 +1,6 @@
 Residue-amplifier HD3 at region 8
 
+.include $ROOT/cells/wiring.sp
 .include $ROOT/cells/mdac.sp
 .include $ROOT/benches/bus_load.sp
 .include $ROOT/benches/region8.sp
@@ -44,11 +45,15 @@ vinn inn_s 0 sin({vcm-offset} {-amplitude} {fin} 0 0 0)
 rinn inn_s inn 50
 
 * front switches
-xbootp inp busp gatep p1 cal vdd 0 bootsw
-xbootn inn busn gaten p1 cal vdd 0 bootsw
+xbootp inp bootbusp bootgatep p1 cal vdd 0 bootsw
+xbootn inn bootbusn bootgaten p1 cal vdd 0 bootsw
+
+* bus and gate lines between the blocks
+xwire bootbusp bootbusn bootgatep bootgaten busp busn gatep gaten
++ rowbusp rowbusn rowgatep rowgaten 0 sampling_wiring
 
 * comparator sampling networks on the bus
-xbus busp busn gatep gaten vcm 0 bus_load
+xbus rowbusp rowbusn rowgatep rowgaten vcm 0 bus_load
 
 * MDAC
 xmdac busp busn gatep gaten d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15

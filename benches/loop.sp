@@ -1,5 +1,6 @@
 Loop gain of the MDAC in the amplify phase
 
+.include $ROOT/cells/wiring.sp
 .include $ROOT/benches/region8.sp
 .include $ROOT/benches/next_stage.sp
 
@@ -29,18 +30,28 @@ xdec dec_s low_s d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + db1 db2 db3 db4 db5 db6 db7 db8 db9 db10 db11 db12 db13 db14 db15 region8
 
 * idle bus, gate lines low
-rbusp vcm busp 50
-rbusn vcm busn 50
-rgatep low_s gatep 50
-rgaten low_s gaten 50
+rbusp vcm bootbusp 50
+rbusn vcm bootbusn 50
+rgatep low_s bootgatep 50
+rgaten low_s bootgaten 50
+
+* bus and gate lines between the blocks
+xwire bootbusp bootbusn bootgatep bootgaten busp busn gatep gaten
++ rowbusp rowbusn rowgatep rowgaten 0 sampling_wiring
 
 * MDAC
 xswitch busp busn gatep gaten d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + db1 db2 db3 db4 db5 db6 db7 db8 db9 db10 db11 db12 db13 db14 db15
-+ swap p2 pr vrefp vrefn bp1p bp2p bp3p bp4p bp5p bp6p bp7p bp8p bp9p bp10p bp11p bp12p bp13p bp14p bp15p bp16p
-+ bp1n bp2n bp3n bp4n bp5n bp6n bp7n bp8n bp9n bp10n bp11n bp12n bp13n bp14n bp15n bp16n vdd 0 mdac_switches
++ swap p2 pr vrefp vrefn sw1p sw2p sw3p sw4p sw5p sw6p sw7p sw8p sw9p sw10p sw11p sw12p sw13p sw14p sw15p sw16p
++ sw1n sw2n sw3n sw4n sw5n sw6n sw7n sw8n sw9n sw10n sw11n sw12n sw13n sw14n sw15n sw16n vdd 0 mdac_switches
 xcore bp1p bp2p bp3p bp4p bp5p bp6p bp7p bp8p bp9p bp10p bp11p bp12p bp13p bp14p bp15p bp16p
 + bp1n bp2n bp3n bp4n bp5n bp6n bp7n bp8n bp9n bp10n bp11n bp12n bp13n bp14n bp15n bp16n sump sumn ampp ampn outp outn p1 p1e vcmi vdd 0 mdac_core
+
+* bottom plates down to the core
+xfanout sw1p sw2p sw3p sw4p sw5p sw6p sw7p sw8p sw9p sw10p sw11p sw12p sw13p sw14p sw15p sw16p
++ sw1n sw2n sw3n sw4n sw5n sw6n sw7n sw8n sw9n sw10n sw11n sw12n sw13n sw14n sw15n sw16n
++ bp1p bp2p bp3p bp4p bp5p bp6p bp7p bp8p bp9p bp10p bp11p bp12p bp13p bp14p bp15p bp16p
++ bp1n bp2n bp3n bp4n bp5n bp6n bp7n bp8n bp9n bp10n bp11n bp12n bp13n bp14n bp15n bp16n 0 plate_fanout
 
 * DC levels of the floating summing nodes and of the shorted unit 16, silent
 rbias_sump sump vcmi 1g noisy=0

@@ -1,5 +1,6 @@
 Input-referred noise of the residue amplifier
 
+.include $ROOT/cells/wiring.sp
 .include $ROOT/benches/bus_load.sp
 .include $ROOT/benches/region8.sp
 .include $ROOT/benches/next_stage.sp
@@ -35,20 +36,30 @@ xdec dec_s low_s d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 
 * bus from 50 ohm, gate lines at their p1 level when p1 is raised
 vbusp_src busp_s 0 dc {vcm} ac 0
-rbusp busp_s busp 50
+rbusp busp_s bootbusp 50
 vbusn_src busn_s 0 dc {vcm} ac 0
-rbusn busn_s busn 50
+rbusn busn_s bootbusn 50
 vgate_src gate_s 0 {p1on*(vcm+vdd)}
-rgatep gate_s gatep 50
-rgaten gate_s gaten 50
+rgatep gate_s bootgatep 50
+rgaten gate_s bootgaten 50
+
+* bus and gate lines between the blocks
+xwire bootbusp bootbusn bootgatep bootgaten busp busn gatep gaten
++ rowbusp rowbusn rowgatep rowgaten 0 sampling_wiring
 
 * MDAC
 xswitch busp busn gatep gaten d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + db1 db2 db3 db4 db5 db6 db7 db8 db9 db10 db11 db12 db13 db14 db15
-+ swap p2 pr vrefp vrefn bp1p bp2p bp3p bp4p bp5p bp6p bp7p bp8p bp9p bp10p bp11p bp12p bp13p bp14p bp15p bp16p
-+ bp1n bp2n bp3n bp4n bp5n bp6n bp7n bp8n bp9n bp10n bp11n bp12n bp13n bp14n bp15n bp16n vdd 0 mdac_switches
++ swap p2 pr vrefp vrefn sw1p sw2p sw3p sw4p sw5p sw6p sw7p sw8p sw9p sw10p sw11p sw12p sw13p sw14p sw15p sw16p
++ sw1n sw2n sw3n sw4n sw5n sw6n sw7n sw8n sw9n sw10n sw11n sw12n sw13n sw14n sw15n sw16n vdd 0 mdac_switches
 xcore bp1p bp2p bp3p bp4p bp5p bp6p bp7p bp8p bp9p bp10p bp11p bp12p bp13p bp14p bp15p bp16p
 + bp1n bp2n bp3n bp4n bp5n bp6n bp7n bp8n bp9n bp10n bp11n bp12n bp13n bp14n bp15n bp16n sump sumn outp outn outp outn p1 p1e vcmi vdd 0 mdac_core
+
+* bottom plates down to the core
+xfanout sw1p sw2p sw3p sw4p sw5p sw6p sw7p sw8p sw9p sw10p sw11p sw12p sw13p sw14p sw15p sw16p
++ sw1n sw2n sw3n sw4n sw5n sw6n sw7n sw8n sw9n sw10n sw11n sw12n sw13n sw14n sw15n sw16n
++ bp1p bp2p bp3p bp4p bp5p bp6p bp7p bp8p bp9p bp10p bp11p bp12p bp13p bp14p bp15p bp16p
++ bp1n bp2n bp3n bp4n bp5n bp6n bp7n bp8n bp9n bp10n bp11n bp12n bp13n bp14n bp15n bp16n 0 plate_fanout
 
 * DC levels of the floating summing nodes and of the shorted unit 16, silent
 rbias_sump sump vcmi 1g noisy=0
@@ -57,7 +68,7 @@ rbias_u16p bp16p vcm 1g noisy=0
 rbias_u16n bp16n vcm 1g noisy=0
 
 * comparator sampling networks on the bus
-xbus busp busn gatep gaten vcm 0 bus_load
+xbus rowbusp rowbusn rowgatep rowgaten vcm 0 bus_load
 
 * next stage, 400 fF a side, joined in p2 and emptied in p1
 xload outp outn p1 p2 vdd 0 next_stage

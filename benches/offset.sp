@@ -1,5 +1,7 @@
 * lynstage comparator offset
 
+.include $ROOT/cells/wiring.sp
+
 * decision load, one logic input
 .subckt logic_load in vdd vss
 xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -35,17 +37,27 @@ rinn inn_src inn 50
 vcal cal_src 0 0
 rcal cal_src cal 50
 
-* front switches and gate lines
-xbootp inp busp gatep p1 cal vdd 0 bootsw
-xbootn inn busn gaten p1 cal vdd 0 bootsw
-cwire_busp busp 0 20f
-cwire_busn busn 0 20f
+* front switches and their lines
+xbootp inp bootbusp bootgatep p1 cal vdd 0 bootsw
+xbootn inn bootbusn bootgaten p1 cal vdd 0 bootsw
+xwire bootbusp bootbusn bootgatep bootgaten busp busn gatep gaten
++ rowbusp rowbusn rowgatep rowgaten 0 sampling_wiring
 
-* other sampling networks on the gate lines and the bus, 16 MDAC units and 14 comparators a side
-xunitp platep gatep busp 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=30
-xcunitp platep vcm sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=30
-xunitn platen gaten busn 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=30
-xcunitn platen vcm sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=30
+* the 16 MDAC units a side on the switch row
+xunitp platep gatep busp 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16
+xcunitp platep vcm sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=16
+xunitn platen gaten busn 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16
+xcunitn platen vcm sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=16
+
+* comparator row, the comparator under test at the far end and the other 14 at the feed
+xrowbp cbp1 cbp2 cbp3 cbp4 cbp5 cbp6 cbp7 rowbusp cbp9 cbp10 cbp11 cbp12 cbp13 cbp14 cbp15 0 comparator_row width=3
+xrowbn cbn1 cbn2 cbn3 cbn4 cbn5 cbn6 cbn7 rowbusn cbn9 cbn10 cbn11 cbn12 cbn13 cbn14 cbn15 0 comparator_row width=3
+xrowgp cgp1 cgp2 cgp3 cgp4 cgp5 cgp6 cgp7 rowgatep cgp9 cgp10 cgp11 cgp12 cgp13 cgp14 cgp15 0 comparator_row width=1
+xrowgn cgn1 cgn2 cgn3 cgn4 cgn5 cgn6 cgn7 rowgaten cgn9 cgn10 cgn11 cgn12 cgn13 cgn14 cgn15 0 comparator_row width=1
+xcompp compp rowgatep rowbusp 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=14
+xccompp compp vcm sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=14
+xcompn compn rowgaten rowbusn 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=14
+xccompn compn vcm sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=14
 
 * ladder, mux off
 xladder ladp ladn tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
@@ -55,8 +67,8 @@ xladder ladp ladn tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12
 xrfn refen p1 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xrfp refen p1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* comparator 8, trip at zero
-xcmp busp busn gatep gaten tap8 tap8 vcm refen p1e pc pr 0 0 d db vdd 0 comparator
+* comparator 8's thresholds at comparator 1's place, trip at zero
+xcmp cbp1 cbn1 cgp1 cgn1 tap8 tap8 vcm refen p1e pc pr 0 0 d db vdd 0 comparator
 xloadd d vdd 0 logic_load
 xloaddb db vdd 0 logic_load
 

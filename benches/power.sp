@@ -1,4 +1,6 @@
 * lynstage power at 20 MS/s
+
+.include $ROOT/cells/wiring.sp
 .include $ROOT/cells/mdac.sp
 .include $ROOT/cells/subadc.sp
 .include $ROOT/cells/stage.sp

@@ -1,5 +1,6 @@
 * lynstage sampling skew, comparators against the MDAC
 
+.include $ROOT/cells/wiring.sp
 .include $ROOT/cells/mdac.sp
 .include $ROOT/cells/subadc.sp
 .include $ROOT/cells/stage.sp
@@ -56,6 +57,8 @@ set num_threads=1
 
 * keep the plates of every sampling network
 save v(xstage.xmdac.sump) v(xstage.xmdac.sumn) v(xstage.xmdac.bp1p) v(xstage.xmdac.bp1n)
+save v(xstage.rowbusp) v(xstage.rowbusn) v(xstage.xsub.cbp1) v(xstage.xsub.cbn1)
+save v(xstage.xsub.cbp15) v(xstage.xsub.cbn15)
 save v(xstage.xsub.xc1.topp) v(xstage.xsub.xc1.topn) v(xstage.xsub.xc1.botp) v(xstage.xsub.xc1.botn)
 save v(xstage.xsub.xc2.topp) v(xstage.xsub.xc2.topn) v(xstage.xsub.xc2.botp) v(xstage.xsub.xc2.botn)
 save v(xstage.xsub.xc3.topp) v(xstage.xsub.xc3.topn) v(xstage.xsub.xc3.botp) v(xstage.xsub.xc3.botn)
@@ -125,6 +128,26 @@ while m < 16
   end
   let m = m + 1
 end
+
+* take the bus delay from the feed at comparator 8 to each end of the row
+* The two instants lie on opposite slopes, so a static difference cancels.
+let bus_lag = 0
+let near_bus = v(xstage.rowbusp) - v(xstage.rowbusn)
+foreach far 1 15
+  let far_bus = v(xstage.xsub.cbp{$far}) - v(xstage.xsub.cbn{$far})
+  let delay = 0
+  foreach instant 72n 122n
+    meas tran near_level find near_bus at=$instant
+    meas tran far_level find far_bus at=$instant
+    let slope = 0.8 * omega * cos(omega * $instant + phase)
+    let delay = delay + 0.5e12 * (near_level - far_level) / slope
+  end
+  echo "skew: the bus at comparator $far lags the feed at comparator 8 by $&delay ps"
+  if delay > bus_lag
+    let bus_lag = delay
+  end
+end
+echo "skew: bus_lag_ps = $&bus_lag"
 let mdac_rising = 1e12 * lag[0]
 let mdac_falling = 1e12 * lag[16]
 echo "skew: the MDAC holds the input of $&mdac_rising ps (rising) and $&mdac_falling ps (falling) from the edge of p1e"

@@ -63,6 +63,7 @@ def deck(run, shift, corner):
     return f"""* lynstage stage, {run} run
 .include {corner['header']}
 .include {corner['netlist']}
+.include {ROOT}/cells/wiring.sp
 .include {ROOT}/cells/mdac.sp
 .include {ROOT}/cells/subadc.sp
 .include {ROOT}/cells/stage.sp

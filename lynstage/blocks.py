@@ -90,6 +90,7 @@ def forced_deck(corner):
     return f"""* lynstage MDAC forced through its units
 .include {corner['header']}
 .include {corner['netlist']}
+.include {ROOT}/cells/wiring.sp
 .include {ROOT}/cells/mdac.sp
 .include {ROOT}/benches/next_stage.sp
 .options reltol=3e-4 abstol=1e-10 klu
@@ -120,9 +121,11 @@ rinp inp_src inp 50
 vinn inn_src 0 {_input_pwl(states, vcm, -1)}
 rinn inn_src inn 50
 
-* front switches and MDAC
-xbootp inp busp gatep p1 cal vdd 0 bootsw
-xbootn inn busn gaten p1 cal vdd 0 bootsw
+* front switches, their lines and the MDAC
+xbootp inp bootbusp bootgatep p1 cal vdd 0 bootsw
+xbootn inn bootbusn bootgaten p1 cal vdd 0 bootsw
+xwire bootbusp bootbusn bootgatep bootgaten busp busn gatep gaten
++ rowbusp rowbusn rowgatep rowgaten 0 sampling_wiring
 xmdac busp busn gatep gaten {d}
 + {db}
 + swap p1 p1e p2 pr vrefp vrefn vcmi outp outn vdd 0 mdac
