@@ -63,9 +63,4 @@ xcfx fenx vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 33 fF, sets the bottom-
 xcfen fen vss sky130_fd_pr__cap_mim_m3_1 w=3.87 l=3.87 $ about 30 fF, slows fen so that its edge kicks neither fenb nor pg2, and stiffens it against wiring from the boosted nodes
 xcpd p1d vss sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24 $ about 10 fF
 
-* wire loads
-cwire_gate gate vss 30f $ wire load, runs past 16 units and 15 comparators
-cwire_top1 top1 vss 3f
-cwire_gf gf vss 3f
-
 .ends bootsw

@@ -30,4 +30,17 @@ device shp sky130_fd_pr__pfet_01v8_lvt w 6 l 0.35 nf 4 {*}$mos
 device shn sky130_fd_pr__nfet_01v8_lvt w 6 l 0.15 nf 1 {*}$mos
 device bufn sky130_fd_pr__nfet_01v8 w 1 l 0.15 nf 1 {*}$mos
 device bufp sky130_fd_pr__pfet_01v8 w 2 l 0.15 nf 1 {*}$mos
+
+# bootstrap switch
+foreach width {0.5 0.7 1 1.5 2 3 4 6 8 16} {
+    device bs_nfet_[string map {. p} $width] sky130_fd_pr__nfet_01v8 w $width l 0.15 nf 1 {*}$mos
+}
+foreach width {0.5 1 1.4 2 3 6} {
+    device bs_pfet_[string map {. p} $width] sky130_fd_pr__pfet_01v8 w $width l 0.15 nf 1 {*}$mos
+}
+device bs_boost_gate sky130_fd_pr__cap_mim_m3_1 w 22.21 l 22.21 nx 1 ny 1
+device bs_boost_front sky130_fd_pr__cap_mim_m3_1 w 11.03 l 11.03 nx 1 ny 1
+device bs_delay_load sky130_fd_pr__cap_mim_m3_1 w 4 l 4 nx 1 ny 1
+device bs_fen_load sky130_fd_pr__cap_mim_m3_1 w 3.87 l 3.87 nx 1 ny 1
+device bs_p1d_load sky130_fd_pr__cap_mim_m3_1 w 2.24 l 2.24 nx 1 ny 1
 quit -noprompt
