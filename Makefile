@@ -29,15 +29,19 @@ test: logic
 signoff: logic layout
 	signoff run $(CONFIG)
 
-# MDAC core and bootstrap switch layouts, device cells from Magic, placed and wired by klayout.db
+# drawn blocks, device cells from Magic, placed and wired by klayout.db, LEF by Magic
+DRAWN := mdac_core bootsw
+
 layout:
 	mkdir -p build/gds/devices
 	$(MAGIC) layout/devices.tcl > build/gds/devices/magic.log 2>&1
 	$(PYTHON_EXE) layout/mdac_core.py
 	$(PYTHON_EXE) layout/bootsw.py
+	mkdir -p build/lef
+	DRAWN="$(DRAWN)" $(MAGIC) layout/lef.tcl > build/lef/magic.log 2>&1
 
 layout-png: layout
-	$(PYTHON_EXE) layout/render.py
+	for cell in $(DRAWN); do $(PYTHON_EXE) layout/render.py $$cell || exit 1; done
 
 # logic through the stock OpenROAD flow, timed at the slow and fast corners
 flow:
@@ -68,7 +72,7 @@ crossing.%:
 	cat build/crossings/$*.status
 
 clean:
-	rm -rf build/logic build/gds build/model build/logic_bench build/flow
+	rm -rf build/logic build/gds build/lef build/model build/logic_bench build/flow
 
 # long records outside CI, each printed into build/records/NAME.log
 RECORDS := signoff/records/records.toml

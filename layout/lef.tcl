@@ -12,8 +12,12 @@ set outputs {
     mdac_switches {}
 }
 
-foreach cell {mdac_core bootsw mdac_switches} {
+foreach cell $::env(DRAWN) {
     # read the block and make every label a port
+    if {![file exists build/gds/$cell.gds]} {
+        puts "lef: build/gds/$cell.gds is missing"
+        exit 1
+    }
     gds read build/gds/$cell.gds
     load $cell
     select top cell

@@ -1,9 +1,11 @@
-# MDAC core layout picture
+# Layout picture of a drawn block
 import os
+import sys
 import klayout.lay as lay
 
-GDS = "build/gds/mdac_core.gds"
-PNG = "doc/mdac_core_layout.png"
+CELL = sys.argv[1]
+GDS = f"build/gds/{CELL}.gds"
+PNG = f"doc/{CELL}_layout.png"
 PROPERTIES = os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
 # draw every level with the kit's layer colours
