@@ -29,11 +29,12 @@ test: logic
 signoff: logic layout
 	signoff run $(CONFIG)
 
-# MDAC core layout, device cells from Magic, placed and wired by klayout.db
+# MDAC core and switch layouts, device cells from Magic, placed and wired by klayout.db
 layout:
 	mkdir -p build/gds/devices
 	$(MAGIC) layout/devices.tcl > build/gds/devices/magic.log 2>&1
 	$(PYTHON_EXE) layout/mdac_core.py
+	$(PYTHON_EXE) layout/mdac_switches.py
 
 layout-png: layout
 	$(PYTHON_EXE) layout/render.py

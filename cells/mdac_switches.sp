@@ -80,14 +80,6 @@ xs15n busn gaten bp15n bp15p rline_p rline_n db15 d15 u15_s u15_sb swb vdd vss m
 xs16p busp gatep bp16p bp16n rline_p rline_n d15 db15 u16_s u16_sb swd vdd vss mdac_slice_swap
 xs16n busn gaten bp16n bp16p rline_p rline_n db15 d15 u16_s u16_sb swd vdd vss mdac_slice_swap
 
-* wire loads
-cwire_busp busp vss 15f
-cwire_busn busn vss 15f
-cwire_gatep gatep vss 10f
-cwire_gaten gaten vss 10f
-cwire_rlinep rline_p vss 20f
-cwire_rlinen rline_n vss 20f
-
 .ends mdac_switches
 
 * one unit's switches on one side
