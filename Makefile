@@ -30,13 +30,14 @@ signoff: logic layout
 	signoff run $(CONFIG)
 
 # drawn blocks, device cells from Magic, placed and wired by klayout.db, LEF by Magic
-DRAWN := mdac_core bootsw
+DRAWN := mdac_core bootsw mdac_switches
 
 layout:
 	mkdir -p build/gds/devices
 	$(MAGIC) layout/devices.tcl > build/gds/devices/magic.log 2>&1
 	$(PYTHON_EXE) layout/mdac_core.py
 	$(PYTHON_EXE) layout/bootsw.py
+	$(PYTHON_EXE) layout/mdac_switches.py
 	mkdir -p build/lef
 	DRAWN="$(DRAWN)" $(MAGIC) layout/lef.tcl > build/lef/magic.log 2>&1
 

@@ -43,4 +43,15 @@ device bs_boost_front sky130_fd_pr__cap_mim_m3_1 w 11.03 l 11.03 nx 1 ny 1
 device bs_delay_load sky130_fd_pr__cap_mim_m3_1 w 4 l 4 nx 1 ny 1
 device bs_fen_load sky130_fd_pr__cap_mim_m3_1 w 3.87 l 3.87 nx 1 ny 1
 device bs_p1d_load sky130_fd_pr__cap_mim_m3_1 w 2.24 l 2.24 nx 1 ny 1
+
+# MDAC switch slices
+device sw_n2 sky130_fd_pr__nfet_01v8 w 2 l 0.15 nf 1 {*}$mos
+device sw_n1 sky130_fd_pr__nfet_01v8 w 1 l 0.15 nf 1 {*}$mos
+device sw_n05 sky130_fd_pr__nfet_01v8 w 0.5 l 0.15 nf 1 {*}$mos
+device sw_p2 sky130_fd_pr__pfet_01v8 w 2 l 0.15 nf 1 {*}$mos
+device sw_p1 sky130_fd_pr__pfet_01v8 w 1 l 0.15 nf 1 {*}$mos
+device sw_shn sky130_fd_pr__nfet_01v8_lvt w 1 l 0.15 nf 1 {*}$mos
+device sw_shp sky130_fd_pr__pfet_01v8_lvt w 2 l 0.35 nf 1 {*}$mos
+device sw_rfn sky130_fd_pr__nfet_01v8 w 4 l 0.15 nf 1 {*}$mos
+device sw_rfp sky130_fd_pr__pfet_01v8 w 4 l 0.15 nf 1 {*}$mos
 quit -noprompt
