@@ -55,7 +55,7 @@ xmcas2 gf vdd gx2 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.5
 xms in gf bus vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ about 40 ohm, 1.7 pF bus tracks in 0.2 ns with the source
 
 * delay loads
-xcdx p1x vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 33 fF, sets the bottom-plate discharge delay
+xcdx p1x vss sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 $ about 62 fF, holds the bottom plate until the drawn gate line has risen, and delays its discharge
 xcfx fenx vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 33 fF, sets the bottom-plate discharge delay
 
 * Load the start-device gates, so that the p1b edges and the charge of the boosted

@@ -71,7 +71,7 @@ CHANNELS = [
 ]
 
 # delay loads above the first channel (cell, top-plate net), bottom plates on vss
-LOADS = [("bs_fen_load", "fen"), ("bs_delay_load", "fenx"), ("bs_delay_load", "p1x"), ("bs_p1d_load", "p1d")]
+LOADS = [("bs_fen_load", "fen"), ("bs_delay_load", "fenx"), ("bs_delay_gate", "p1x"), ("bs_p1d_load", "p1d")]
 
 # bootstrap capacitors below the last channel (cell, left edge, top-plate net, bottom-plate net)
 BOOST = [("bs_boost_front", 0.0, "top2", "bot2"), ("bs_boost_gate", 15.0, "top1", "bot1")]

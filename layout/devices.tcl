@@ -41,6 +41,7 @@ foreach width {0.5 1 1.4 2 3 6} {
 device bs_boost_gate sky130_fd_pr__cap_mim_m3_1 w 22.21 l 22.21 nx 1 ny 1
 device bs_boost_front sky130_fd_pr__cap_mim_m3_1 w 11.03 l 11.03 nx 1 ny 1
 device bs_delay_load sky130_fd_pr__cap_mim_m3_1 w 4 l 4 nx 1 ny 1
+device bs_delay_gate sky130_fd_pr__cap_mim_m3_1 w 5.5 l 5.5 nx 1 ny 1
 device bs_fen_load sky130_fd_pr__cap_mim_m3_1 w 3.87 l 3.87 nx 1 ny 1
 device bs_p1d_load sky130_fd_pr__cap_mim_m3_1 w 2.24 l 2.24 nx 1 ny 1
 
