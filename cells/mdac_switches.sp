@@ -12,9 +12,9 @@ xmib1n p2b p2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=
 xmib1p p2b p2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmib2n p2d p2b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives the reference line nfet
 xmib2p p2d p2b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmib3n prb pr vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives 16 short pfets
+xmib3n prb pr vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives 32 short pfets
 xmib3p prb pr vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmib4n prd prb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives 16 short nfets
+xmib4n prd prb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives 32 short nfets
 xmib4p prd prb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmib5n swb swap vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives a few um of gate
 xmib5p swb swap vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -45,45 +45,45 @@ xmis16n u16_s u16_sb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.
 xmis16p u16_s u16_sb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * slices 1 to 14, positive side then negative side
-xs1p busp gatep bp1p bp1n rline_p rline_n d1 db1 prd prb vdd vss mdac_slice
-xs1n busn gaten bp1n bp1p rline_p rline_n db1 d1 prd prb vdd vss mdac_slice
-xs2p busp gatep bp2p bp2n rline_p rline_n d2 db2 prd prb vdd vss mdac_slice
-xs2n busn gaten bp2n bp2p rline_p rline_n db2 d2 prd prb vdd vss mdac_slice
-xs3p busp gatep bp3p bp3n rline_p rline_n d3 db3 prd prb vdd vss mdac_slice
-xs3n busn gaten bp3n bp3p rline_p rline_n db3 d3 prd prb vdd vss mdac_slice
-xs4p busp gatep bp4p bp4n rline_p rline_n d4 db4 prd prb vdd vss mdac_slice
-xs4n busn gaten bp4n bp4p rline_p rline_n db4 d4 prd prb vdd vss mdac_slice
-xs5p busp gatep bp5p bp5n rline_p rline_n d5 db5 prd prb vdd vss mdac_slice
-xs5n busn gaten bp5n bp5p rline_p rline_n db5 d5 prd prb vdd vss mdac_slice
-xs6p busp gatep bp6p bp6n rline_p rline_n d6 db6 prd prb vdd vss mdac_slice
-xs6n busn gaten bp6n bp6p rline_p rline_n db6 d6 prd prb vdd vss mdac_slice
-xs7p busp gatep bp7p bp7n rline_p rline_n d7 db7 prd prb vdd vss mdac_slice
-xs7n busn gaten bp7n bp7p rline_p rline_n db7 d7 prd prb vdd vss mdac_slice
-xs8p busp gatep bp8p bp8n rline_p rline_n d8 db8 prd prb vdd vss mdac_slice
-xs8n busn gaten bp8n bp8p rline_p rline_n db8 d8 prd prb vdd vss mdac_slice
-xs9p busp gatep bp9p bp9n rline_p rline_n d9 db9 prd prb vdd vss mdac_slice
-xs9n busn gaten bp9n bp9p rline_p rline_n db9 d9 prd prb vdd vss mdac_slice
-xs10p busp gatep bp10p bp10n rline_p rline_n d10 db10 prd prb vdd vss mdac_slice
-xs10n busn gaten bp10n bp10p rline_p rline_n db10 d10 prd prb vdd vss mdac_slice
-xs11p busp gatep bp11p bp11n rline_p rline_n d11 db11 prd prb vdd vss mdac_slice
-xs11n busn gaten bp11n bp11p rline_p rline_n db11 d11 prd prb vdd vss mdac_slice
-xs12p busp gatep bp12p bp12n rline_p rline_n d12 db12 prd prb vdd vss mdac_slice
-xs12n busn gaten bp12n bp12p rline_p rline_n db12 d12 prd prb vdd vss mdac_slice
-xs13p busp gatep bp13p bp13n rline_p rline_n d13 db13 prd prb vdd vss mdac_slice
-xs13n busn gaten bp13n bp13p rline_p rline_n db13 d13 prd prb vdd vss mdac_slice
-xs14p busp gatep bp14p bp14n rline_p rline_n d14 db14 prd prb vdd vss mdac_slice
-xs14n busn gaten bp14n bp14p rline_p rline_n db14 d14 prd prb vdd vss mdac_slice
+xs1p busp gatep bp1p short1 rline_p rline_n d1 db1 prd prb vdd vss mdac_slice
+xs1n busn gaten bp1n short1 rline_p rline_n db1 d1 prd prb vdd vss mdac_slice
+xs2p busp gatep bp2p short2 rline_p rline_n d2 db2 prd prb vdd vss mdac_slice
+xs2n busn gaten bp2n short2 rline_p rline_n db2 d2 prd prb vdd vss mdac_slice
+xs3p busp gatep bp3p short3 rline_p rline_n d3 db3 prd prb vdd vss mdac_slice
+xs3n busn gaten bp3n short3 rline_p rline_n db3 d3 prd prb vdd vss mdac_slice
+xs4p busp gatep bp4p short4 rline_p rline_n d4 db4 prd prb vdd vss mdac_slice
+xs4n busn gaten bp4n short4 rline_p rline_n db4 d4 prd prb vdd vss mdac_slice
+xs5p busp gatep bp5p short5 rline_p rline_n d5 db5 prd prb vdd vss mdac_slice
+xs5n busn gaten bp5n short5 rline_p rline_n db5 d5 prd prb vdd vss mdac_slice
+xs6p busp gatep bp6p short6 rline_p rline_n d6 db6 prd prb vdd vss mdac_slice
+xs6n busn gaten bp6n short6 rline_p rline_n db6 d6 prd prb vdd vss mdac_slice
+xs7p busp gatep bp7p short7 rline_p rline_n d7 db7 prd prb vdd vss mdac_slice
+xs7n busn gaten bp7n short7 rline_p rline_n db7 d7 prd prb vdd vss mdac_slice
+xs8p busp gatep bp8p short8 rline_p rline_n d8 db8 prd prb vdd vss mdac_slice
+xs8n busn gaten bp8n short8 rline_p rline_n db8 d8 prd prb vdd vss mdac_slice
+xs9p busp gatep bp9p short9 rline_p rline_n d9 db9 prd prb vdd vss mdac_slice
+xs9n busn gaten bp9n short9 rline_p rline_n db9 d9 prd prb vdd vss mdac_slice
+xs10p busp gatep bp10p short10 rline_p rline_n d10 db10 prd prb vdd vss mdac_slice
+xs10n busn gaten bp10n short10 rline_p rline_n db10 d10 prd prb vdd vss mdac_slice
+xs11p busp gatep bp11p short11 rline_p rline_n d11 db11 prd prb vdd vss mdac_slice
+xs11n busn gaten bp11n short11 rline_p rline_n db11 d11 prd prb vdd vss mdac_slice
+xs12p busp gatep bp12p short12 rline_p rline_n d12 db12 prd prb vdd vss mdac_slice
+xs12n busn gaten bp12n short12 rline_p rline_n db12 d12 prd prb vdd vss mdac_slice
+xs13p busp gatep bp13p short13 rline_p rline_n d13 db13 prd prb vdd vss mdac_slice
+xs13n busn gaten bp13n short13 rline_p rline_n db13 d13 prd prb vdd vss mdac_slice
+xs14p busp gatep bp14p short14 rline_p rline_n d14 db14 prd prb vdd vss mdac_slice
+xs14n busn gaten bp14n short14 rline_p rline_n db14 d14 prd prb vdd vss mdac_slice
 
 * slice 15 switched unless swap is set, slice 16 in its place when it is
-xs15p busp gatep bp15p bp15n rline_p rline_n d15 db15 u15_s u15_sb swb vdd vss mdac_slice_swap
-xs15n busn gaten bp15n bp15p rline_p rline_n db15 d15 u15_s u15_sb swb vdd vss mdac_slice_swap
-xs16p busp gatep bp16p bp16n rline_p rline_n d15 db15 u16_s u16_sb swd vdd vss mdac_slice_swap
-xs16n busn gaten bp16n bp16p rline_p rline_n db15 d15 u16_s u16_sb swd vdd vss mdac_slice_swap
+xs15p busp gatep bp15p short15 rline_p rline_n d15 db15 u15_s u15_sb swb vdd vss mdac_slice_swap
+xs15n busn gaten bp15n short15 rline_p rline_n db15 d15 u15_s u15_sb swb vdd vss mdac_slice_swap
+xs16p busp gatep bp16p short16 rline_p rline_n d15 db15 u16_s u16_sb swd vdd vss mdac_slice_swap
+xs16n busn gaten bp16n short16 rline_p rline_n db15 d15 u16_s u16_sb swd vdd vss mdac_slice_swap
 
 .ends mdac_switches
 
 * one unit's switches on one side
-.subckt mdac_slice bus gate bp cross rline_p rline_n up dn shortn shortp vdd vss
+.subckt mdac_slice bus gate bp mid rline_p rline_n up dn shortn shortp vdd vss
 
 * sample the bus
 xmi bp gate bus vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bootstrapped, 16 ps with the unit
@@ -94,13 +94,13 @@ xmdp upb up vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 xmu bp upb rline_p vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1.3 V needs a pfet, 40 ps on a unit
 xmv bp dn rline_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.5 V, 40 ps on a unit
 
-* half of the short to the other side
-xmsn bp shortn cross vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ helps at ff, in parallel with the other side's
-xmsp bp shortp cross vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mid-rail, lvt keeps 0.2 V overdrive at 0.9 V and ss_cold
+* half of the short, in series with the other side's
+xmsn bp shortn mid vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ helps at ff, in series with the other side's
+xmsp bp shortp mid vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt keeps 0.2 V overdrive at mid-rail and ss_cold, 8.4 kohm in series at ss_cold
 .ends mdac_slice
 
 * one side of units 15 and 16, references gated by en
-.subckt mdac_slice_swap bus gate bp cross rline_p rline_n up dn shortn shortp en vdd vss
+.subckt mdac_slice_swap bus gate bp mid rline_p rline_n up dn shortn shortp en vdd vss
 
 * sample the bus
 xmi bp gate bus vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bootstrapped, 16 ps with the unit
@@ -121,7 +121,7 @@ xmhp dng dnl vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xmu bp upl rline_p vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1.3 V needs a pfet, 40 ps on a unit
 xmv bp dng rline_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.5 V, 40 ps on a unit
 
-* half of the short to the other side
-xmsn bp shortn cross vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ helps at ff, in parallel with the other side's
-xmsp bp shortp cross vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mid-rail, lvt keeps 0.2 V overdrive at 0.9 V and ss_cold
+* half of the short, in series with the other side's
+xmsn bp shortn mid vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ helps at ff, in series with the other side's
+xmsp bp shortp mid vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt keeps 0.2 V overdrive at mid-rail and ss_cold, 8.4 kohm in series at ss_cold
 .ends mdac_slice_swap

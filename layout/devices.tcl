@@ -50,8 +50,8 @@ device sw_n1 sky130_fd_pr__nfet_01v8 w 1 l 0.15 nf 1 {*}$mos
 device sw_n05 sky130_fd_pr__nfet_01v8 w 0.5 l 0.15 nf 1 {*}$mos
 device sw_p2 sky130_fd_pr__pfet_01v8 w 2 l 0.15 nf 1 {*}$mos
 device sw_p1 sky130_fd_pr__pfet_01v8 w 1 l 0.15 nf 1 {*}$mos
-device sw_shn sky130_fd_pr__nfet_01v8_lvt w 1 l 0.15 nf 1 {*}$mos
-device sw_shp sky130_fd_pr__pfet_01v8_lvt w 2 l 0.35 nf 1 {*}$mos
+device sw_shn sky130_fd_pr__nfet_01v8_lvt w 2 l 0.15 nf 1 {*}$mos
+device sw_shp sky130_fd_pr__pfet_01v8_lvt w 4 l 0.35 nf 1 {*}$mos
 device sw_rfn sky130_fd_pr__nfet_01v8 w 4 l 0.15 nf 1 {*}$mos
 device sw_rfp sky130_fd_pr__pfet_01v8 w 4 l 0.15 nf 1 {*}$mos
 quit -noprompt

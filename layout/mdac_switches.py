@@ -45,9 +45,9 @@ def label(metal, x, y, net):
 # device (cell, gate, stripes left to right, body) of the plain and the swap slice
 ROWS = [
     ("n", ["vss"], ["prd", "u15_s", "u16_s"],
-     ("sw_shn", "shortn", ["bp", "cross"], "vss"), ("sw_shn", "shortn", ["bp", "cross"], "vss")),
+     ("sw_shn", "shortn", ["bp", "mid"], "vss"), ("sw_shn", "shortn", ["bp", "mid"], "vss")),
     ("p", ["vdd"], ["prb", "u15_sb", "u16_sb"],
-     ("sw_shp", "shortp", ["bp", "cross"], "vdd"), ("sw_shp", "shortp", ["bp", "cross"], "vdd")),
+     ("sw_shp", "shortp", ["bp", "mid"], "vdd"), ("sw_shp", "shortp", ["bp", "mid"], "vdd")),
     ("n", ["vss", "bus"], ["gate"],
      ("sw_n2", "gate", ["bp", "bus"], "vss"), ("sw_n2", "gate", ["bp", "bus"], "vss")),
     ("n", ["vss", "rline_n"], [],
@@ -116,7 +116,7 @@ DEVICE_MARGIN = 0.35
 WIDE = {"rline_p": 1.0, "rline_n": 1.0}
 STRAP = 0.4
 TRACK_PITCH = 0.6
-SLICE_NETS = ["bp", "cross"]
+SLICE_NETS = ["bp", "mid"]
 
 
 def strap_width(net):
@@ -225,9 +225,8 @@ UNITS = 16
 cursor = 0.6
 track_y = {}
 for unit in range(1, UNITS + 1):
-    for net in (f"bp{unit}p", f"bp{unit}n"):
-        track_y[net] = cursor + 0.14
-        cursor += TRACK_PITCH
+    track_y[unit] = cursor + 0.14
+    cursor += TRACK_PITCH
 band_top = cursor + 0.3
 cursor = band_top
 strap_y = {}
@@ -377,16 +376,17 @@ for side, suffix in ((-1, "p"), (1, "n")):
             low, high = slices[name][1][net]
             label("m3", column_x(unit, side, net), (low + high) / 2, pin)
 
-# bottom-plate crossings, units next to the axis on the tracks nearest the slices
+# bottom-plate short crossings, units next to the axis on the tracks nearest the slices
 for unit in range(1, UNITS + 1):
-    for net, start, end in ((f"bp{unit}n", (-1, "cross"), (1, "bp")), (f"bp{unit}p", (-1, "bp"), (1, "cross"))):
-        y = track_y[net]
-        xs = [column_x(unit, side, terminal) for side, terminal in (start, end)]
-        wire(top, "m2", xs[0], y, xs[1], y, 0.28)
-        for x, (side, terminal) in zip(xs, (start, end)):
-            via(top, 2, x, y)
-            if terminal == "cross":
-                wire(top, "m3", x, y, x, band_top, LEVEL)
+    y = track_y[unit]
+    xs = [column_x(unit, side, "mid") for side in (-1, 1)]
+    wire(top, "m2", xs[0], y, xs[1], y, 0.28)
+    for x in xs:
+        via(top, 2, x, y)
+        wire(top, "m3", x, y, x, band_top, LEVEL)
+
+# bottom-plate pins, each on its own slice
+for unit in range(1, UNITS + 1):
     for side, suffix in ((-1, "p"), (1, "n")):
         x = column_x(unit, side, "bp")
         wire(top, "m3", x, 0.0, x, band_top, LEVEL)
