@@ -54,4 +54,9 @@ device sw_shn sky130_fd_pr__nfet_01v8_lvt w 2 l 0.15 nf 1 {*}$mos
 device sw_shp sky130_fd_pr__pfet_01v8_lvt w 4 l 0.35 nf 1 {*}$mos
 device sw_rfn sky130_fd_pr__nfet_01v8 w 4 l 0.15 nf 1 {*}$mos
 device sw_rfp sky130_fd_pr__pfet_01v8 w 4 l 0.15 nf 1 {*}$mos
+
+# pr buffers, one finger a cell because fingers of 0.15 um interleave their gate contacts
+device sw_n1p5 sky130_fd_pr__nfet_01v8 w 1.5 l 0.15 nf 1 {*}$mos
+device sw_p3 sky130_fd_pr__pfet_01v8 w 3 l 0.15 nf 1 {*}$mos
+device sw_p4 sky130_fd_pr__pfet_01v8 w 4 l 0.15 nf 1 {*}$mos
 quit -noprompt

@@ -3,7 +3,7 @@ import klayout.db as db
 
 DEVICES = "build/gds/devices"
 OUT = "build/gds/mdac_switches.gds"
-CELLS = ["sw_n2", "sw_n1", "sw_n05", "sw_p2", "sw_p1", "sw_shn", "sw_shp", "sw_rfn", "sw_rfp"]
+CELLS = ["sw_n2", "sw_n1p5", "sw_n1", "sw_n05", "sw_p4", "sw_p3", "sw_p2", "sw_p1", "sw_shn", "sw_shp", "sw_rfn", "sw_rfp"]
 
 LAYERS = {"nwell": (64, 20), "m1": (68, 20), "via1": (68, 44), "m2": (69, 20), "via2": (69, 44),
           "m3": (70, 20), "m2_label": (69, 5), "m2_pin": (69, 16), "m3_label": (70, 5), "m3_pin": (70, 16)}
@@ -85,11 +85,13 @@ RFN_STRAP = "rline_n"
 # axis devices by row: (cell, x, gate, stripes, body)
 AXIS = {
     0: [("sw_n05", -1.8, "u15_sb", ["u15_s", "vss"], "vss"), ("sw_n05", 1.8, "u16_sb", ["u16_s", "vss"], "vss")],
-    1: [("sw_p1", -1.8, "u15_sb", ["u15_s", "vdd"], "vdd"), ("sw_p1", 1.8, "u16_sb", ["u16_s", "vdd"], "vdd")],
-    2: [("sw_n05", -1.8, "pr", ["prb", "vss"], "vss"), ("sw_n05", 1.8, "prb", ["prd", "vss"], "vss")],
+    1: [("sw_p4", x, "pr", ["prb", "vdd"], "vdd") for x in (-4.2, -1.4)]
+       + [("sw_p3", x, "prb", ["prd", "vdd"], "vdd") for x in (1.4, 4.2)],
+    2: [("sw_n2", x, "pr", ["prb", "vss"], "vss") for x in (-4.2, -1.4)]
+       + [("sw_n1p5", x, "prb", ["prd", "vss"], "vss") for x in (1.4, 4.2)],
     3: [("sw_rfn", -1.8, "p2d", ["vrefn", RFN_STRAP], "vss"), ("sw_rfn", 1.8, "p2d", ["vrefn", RFN_STRAP], "vss")],
     4: [("sw_rfp", x, "p2b", ["vrefp", RFP_STRAP], "vdd") for x in (-4.2, -1.4, 1.4, 4.2)],
-    5: [("sw_p1", -1.8, "pr", ["prb", "vdd"], "vdd"), ("sw_p1", 1.8, "prb", ["prd", "vdd"], "vdd")],
+    5: [("sw_p1", -1.8, "u15_sb", ["u15_s", "vdd"], "vdd"), ("sw_p1", 1.8, "u16_sb", ["u16_s", "vdd"], "vdd")],
     6: [("sw_n05", -1.8, "p2", ["p2b", "vss"], "vss"), ("sw_n05", 1.8, "p2b", ["p2d", "vss"], "vss")],
     7: [("sw_n1", -1.8, "p2", ["u15_sb", "gs15_m"], "vss"), ("sw_n1", 1.8, "swd", ["gs15_m", "vss"], "vss")],
     8: [("sw_n1", -1.8, "p2", ["u16_sb", "gs16_m"], "vss"), ("sw_n1", 1.8, "swb", ["gs16_m", "vss"], "vss")],
