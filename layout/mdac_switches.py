@@ -3,7 +3,8 @@ import klayout.db as db
 
 DEVICES = "build/gds/devices"
 OUT = "build/gds/mdac_switches.gds"
-CELLS = ["sw_n2", "sw_n1p5", "sw_n1", "sw_n05", "sw_p4", "sw_p3", "sw_p2", "sw_p1", "sw_shn", "sw_shp", "sw_rfn", "sw_rfp"]
+CELLS = ["sw_n2", "sw_n1p5", "sw_n1", "sw_n05", "sw_p4", "sw_p3", "sw_p2", "sw_p1",
+         "sw_shn", "sw_shp", "sw_rfn", "sw_rfp"]
 
 LAYERS = {"nwell": (64, 20), "m1": (68, 20), "via1": (68, 44), "m2": (69, 20), "via2": (69, 44),
           "m3": (70, 20), "m2_label": (69, 5), "m2_pin": (69, 16), "m3_label": (70, 5), "m3_pin": (70, 16)}
