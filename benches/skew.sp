@@ -76,6 +76,10 @@ save v(xstage.xsub.xc14.topp) v(xstage.xsub.xc14.topn) v(xstage.xsub.xc14.botp) 
 save v(xstage.xsub.xc15.topp) v(xstage.xsub.xc15.topn) v(xstage.xsub.xc15.botp) v(xstage.xsub.xc15.botn)
 
 * run to the fall of p1 in the third period
+* The fit reads the simulator's own points, so truncation error moves the figure. With the
+* default trtol of 7 the tt skew read 108.8 ps, against 93.5 ps with a 10 ps step limit and
+* 88.9 to 92.4 ps with trtol from 0.5 to 2. trtol = 1 costs about as much as the default.
+option trtol=1
 tran 0.5n 122.6n
 
 * take the nominal sampling instants, the input there and its slope
