@@ -117,6 +117,44 @@ of conversion n at the rise of strobe n and sets the controls of conversion n + 
 after p2 and pc have fallen. pr shorts the two bottom plates of every unit between conversions, so
 each sample starts from the same charge.
 
+Drawn blocks
+------------
+
+Three of the stage's blocks are drawn. ``make layout`` builds each one's GDS into ``build/gds/``
+and a LEF view of it into ``build/lef/``, and every bench simulates their extracted netlists. The
+ladder and the comparators are still schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size
+     - Area (signoff's BLOCK.area_um2)
+     - Pins
+   * - mdac_core
+     - 98.5 x 148.3 um
+     - 14,610 um2
+     - bp1p to bp16n on metal 2 along the top edge. sump, sumn, outp, outn, ampp, ampn, vdd and
+       vss on metal 3. p1, p1e and vcmi on metal 1
+   * - mdac_switches
+     - 115.8 x 121.0 um
+     - 14,014 um2
+     - bp1p to bp16n on metal 3 along the bottom edge, in the order of the core's ports. busp and
+       gatep (left half) and busn and gaten (right half) on metal 2 at both ends of their
+       half-row. d1 to d15 and db1 to db15 on metal 3 in two pieces each, one at each slice that
+       they drive, which you join when you wire the comparators. p2, pr, swap, vrefp and vrefn on
+       metal 3 on the axis, vdd and vss on metal 2
+   * - bootsw
+     - 45.0 x 117.5 um
+     - 5,283 um2
+     - in on the left edge and bus and gate on the right edge, on metal 2 with cal, vdd and vss.
+       p1 on metal 1
+
+Place the switch block 10 um above the core, centred on its axis, and run each bottom-plate pin
+to the core's port of the same name. Place one bootsw at each outer end of the switch row, the
+negative one mirrored. The design notes give the
+floorplan that ``cells/wiring.sp`` assumes for the wires between the blocks.
+
 Calibration
 -----------
 
@@ -144,7 +182,7 @@ comparators, decides against the 15 thresholds, forms
     residue = (alpha (v_in + noise) + offset - sum_k s_k (C_k / C_eq) V_ref) (1 - exp(-t_amp / tau))
 
 and quantizes it to 12 bits, clipped at +-200 mV. Its parameters come from block simulations at
-the same corner, run through signoff on the extracted core:
+the same corner, run through signoff on the extracted blocks:
 
 .. list-table:: Model parameters and the runs that give them
    :header-rows: 1
@@ -221,8 +259,9 @@ specification:
      - -20 C
      - low
 
-"Extracted" means that the MDAC core was simulated from its extracted layout and every other block
-from its schematic with estimated wire loads. "Model" means the real-number model with the
+"Extracted" means that the three drawn blocks (mdac_core, mdac_switches and bootsw) were
+simulated from their extracted layouts, the ladder and the comparators from their schematics, and
+the wires between blocks from the estimates of ``cells/wiring.sp``. "Model" means the real-number model with the
 parameters of its block simulations at that corner. The stage runs give the 16 units fixed errors
 of -1.3% to +1.3% so that calibration has real mismatch to remove.
 
@@ -237,16 +276,16 @@ of -1.3% to +1.3% so that calibration has real mismatch to remove.
      - ff_cold
    * - error_lsb, input error over 64 levels, slope held at 1 (LSB)
      - at most 1.0
-     - 0.078
-     - 0.241
-     - 0.197
-     - 0.075
+     - 0.104
+     - 0.440
+     - 0.322
+     - 0.038
    * - shift_lsb, change with the ladder taps moved 20 mV (LSB)
      - at most 0.3
      - 0.125
      - 0.250
-     - 0.188
-     - 0.125
+     - 0.250
+     - 0.063
    * - levels that changed region in the shifted run
      - at least 6
      - 10
@@ -255,22 +294,22 @@ of -1.3% to +1.3% so that calibration has real mismatch to remove.
      - 8
    * - alpha from calibration
      -
-     - 1.4479
-     - 1.4041
-     - 1.4583
-     - 1.4699
+     - 1.4477
+     - 1.4033
+     - 1.4576
+     - 1.4701
    * - model_lsb, model against transistors (LSB)
      - at most 0.5
-     - 0.023
-     - 0.149
-     - 0.096
-     - 0.061
+     - 0.022
+     - 0.242
+     - 0.139
+     - 0.066
    * - model alpha minus transistor alpha
      -
-     - -0.0009
-     - -0.0003
-     - -0.0009
-     - -0.0009
+     - -0.0008
+     - -0.0001
+     - -0.0004
+     - -0.0010
 
 .. list-table:: Residue amplifier and sub-ADC, before calibration
    :header-rows: 1
@@ -283,40 +322,40 @@ of -1.3% to +1.3% so that calibration has real mismatch to remove.
      - ff_cold
    * - HD3, 200 mVpp residue, region 8 (hd3, extracted), dBc
      - at most -56
-     - -80.4
-     - -77.1
+     - -80.0
+     - -76.5
      - -77.6
-     - -82.5
+     - -84.3
    * - settling error at the strobe (settle, extracted), mV
      - at most 1.5
-     - 0.021
-     - 0.366
-     - 0.140
+     - 0.022
+     - 0.393
+     - 0.161
      - 0.001
    * - phase margin (loop, extracted), deg
      - at least 60
-     - 114.4
+     - 114.5
      - 116.8
-     - 114.2
+     - 114.3
      - 113.2
    * - input-referred noise, estimate from .noise plus kT/C (noise, extracted), uVrms
      - at most 250
-     - 180.0
-     - 183.8
+     - 178.4
+     - 182.3
      -
      -
    * - sampling skew, comparators after the MDAC (skew deck in the model bench, extracted), ps
      - within 100
-     - +95.9
-     - -74.3
-     - +0.4
-     - -85.9
-   * - worst bootstrap device voltage (bootsw, schematic), V
+     - +92.1
+     - -79.5
+     - +3.9
+     - -92.3
+   * - worst bootstrap device voltage (bootsw, extracted), V
      - at most 1.98
      - 1.840
-     - 1.879
-     - 1.917
-     - 1.941
+     - 1.793
+     - 1.831
+     - 1.943
 
 .. list-table:: Figures at one corner
    :header-rows: 1
@@ -326,20 +365,20 @@ of -1.3% to +1.3% so that calibration has real mismatch to remove.
      - Value
    * - comparator offset, 3 sigma of 30 seeded samples, before trim (offset, tt, schematic)
      - within 30 mV
-     - -21.6 to +22.2 mV (mean +0.3, sigma 7.3)
+     - -22.2 to +23.8 mV (mean +0.8, sigma 7.7)
    * - power from the supply, references and ladder at 20 MS/s (power, tt, extracted)
      - at most 5 mW
-     - 1.455 mW
-   * - MDAC core area (layout)
+     - 1.513 mW
+   * - drawn block areas (layout)
      - reported
-     - 14,610 um2 (98.5 x 148.3 um)
+     - mdac_core 14,610 um2, mdac_switches 14,014 um2, bootsw 5,283 um2 (two used)
    * - logic cells and their area on sky130hd, routed, without fill, decap, tap and antenna
        cells (flow)
      - reported
      - 2,580 cells, 31,843 um2, on a die of 275.5 x 275.5 um (75,900 um2) at 45% utilization
 
-The drawn core and the routed logic together take 46,453 um2 of cells. The bootstrap switches,
-the MDAC switches, the ladder and the comparators are schematics and are not counted yet.
+The drawn blocks (with two bootsw) and the routed logic together take 71,033 um2 of cells. The
+ladder and the comparators are schematics and are not counted yet.
 
 .. list-table:: Real-number model (bench model), after calibration, 9.702 MHz full-scale sine, 4096 points, noise on
    :header-rows: 1
@@ -352,33 +391,33 @@ the MDAC switches, the ladder and the comparators are schematics and are not cou
      - ff_cold
    * - SNDR with the 12-bit back end, dB
      - at least 57
-     - 66.2
-     - 66.2
-     - 67.3
-     - 66.9
+     - 66.3
+     - 66.1
+     - 68.0
+     - 67.0
    * - SFDR with the 12-bit back end, dB (stretch row)
      - at least 68
-     - 69.7
-     - 69.8
-     - 70.3
-     - 70.9
+     - 69.6
+     - 69.5
+     - 71.6
+     - 71.1
    * - SNDR of the 10-bit output word, D rounded to 1.5625 mV, dB (project row)
      - at least 59
-     - 60.6
-     - 60.6
-     - 60.9
      - 60.7
+     - 60.6
+     - 61.0
+     - 60.8
    * - alpha of the forced MDAC
      -
      - 1.4472
-     - 1.4060
-     - 1.4582
+     - 1.4057
+     - 1.4580
      - 1.4692
    * - settling time constant tau, ns
      -
-     - 2.65
-     - 3.88
-     - 3.38
+     - 2.69
+     - 3.96
+     - 3.46
      - 2.13
 
 The first two rows are figures of the stage with the testbench's 12-bit back end, whose output D
@@ -535,7 +574,7 @@ long records above.
 .. figure:: residue_transfer.png
 
    Residue code at the strobe against the input for the 64 levels at tt, transistors with the
-   extracted core and the model (bench stage, nominal run).
+   extracted blocks and the model (bench stage, nominal run).
 
 .. figure:: model_spectrum.png
 
@@ -549,3 +588,13 @@ long records above.
 .. figure:: mdac_core_layout.png
 
    The drawn MDAC core (``make layout-png``).
+
+.. figure:: mdac_switches_layout.png
+
+   The drawn MDAC switches, the positive half-row on the left, with the bottom-plate pins on the
+   lower edge that faces the core (``make layout-png``).
+
+.. figure:: bootsw_layout.png
+
+   The drawn bootstrap switch, with the input on the left edge and the bus and gate line on the
+   right (``make layout-png``).

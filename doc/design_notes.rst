@@ -113,6 +113,239 @@ Extraction at ss_hot
    635 fF of wiring in all (about 103 fF on each summing node). The other corners stay below
    0.14 mV (``signoff run signoff/mdac_core.toml``).
 
+Drawn sampling network
+----------------------
+
+bootsw and mdac_switches are drawn like the core. ``layout/bootsw.py`` and
+``layout/mdac_switches.py`` place Magic's device cells and draw the wires with klayout.db, and
+``layout/lef.tcl`` writes a LEF view of each of the three drawn blocks from its GDS. Every bench
+of both configurations simulates their extracted netlists.
+
+Floorplan
+   The blocks are placed as below, in the core's coordinates (x = 0 on the core's axis, the
+   core's top edge at y = 42.5 um). ``cells/wiring.sp`` models every wire between blocks from
+   these distances, as metal-2 segments of the kit's resistor (sky130_fd_pr__res_generic_m2)
+   with Magic's area and edge capacitance (17.5 aF/um2 and 37.76 aF/um) split between their ends.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Block
+        - Place
+        - Size
+      * - mdac_core
+        - x from -49.3 to 49.3 um, y from -105.8 to 42.5 um
+        - 98.5 x 148.3 um
+      * - mdac_switches
+        - above the core after a 10 um channel for the bottom-plate fan-out, centred on the axis
+        - 115.8 x 121.0 um
+      * - bootsw, two
+        - beside the outer ends of the switch row, the negative one mirrored, with bus and gate
+          line 10 um from the row
+        - 45.0 x 117.5 um
+      * - comparator row
+        - above the switch row, 15 comparators at a 20 um pitch, comparator 8 on the axis
+        - about 300 um wide
+
+   .. list-table:: Wires between blocks
+      :header-rows: 1
+
+      * - Wire
+        - Metal 2
+        - Segments
+      * - bus, each side
+        - 3 um wide
+        - 10 um from bootsw to the switch row, 100 um from the row's axis end to comparator 8,
+          then one 20 um segment a comparator both ways along the row
+      * - gate line, each side
+        - 1 um wide
+        - as the bus
+      * - bottom-plate fan-out, 32
+        - 0.28 um wide
+        - 17 to 29 um from each slice's pin to its core port
+
+   The bus reaches the comparator row in its middle, so the far comparators are seven pitches
+   from the feed. The skew deck prints the delay of the bus from comparator 8 to comparators 1
+   and 15: 0.82, 1.31, 0.81 and 0.52 ps at tt, ss_hot, ss_cold and ff_cold in the CI run (the
+   model bench, extracted blocks), against 5 ps allowed.
+
+Slices
+   mdac_switches is two half-rows of 16 single-side slices at a 3.0 um pitch, mirrored about the
+   axis, each in the order of its side's core ports (unit 1 outermost). A slice holds the
+   sampling switch, the two reference switches, the inverter of its up decision and its half of
+   the bottom-plate short. Slices 15 and 16 are a second cell of the same outline that gates the
+   references with the swap enable. The p2 reference switches, the clock buffers of p2, pr and
+   swap, and the short gating of units 15 and 16 sit in a column on the axis, so the two 1 um
+   reference straps are fed from the middle. The decisions d1 to d15 and db1 to db15 are pins in
+   two pieces, one at each slice that they feed, which the level above joins, because it brings
+   them from the comparators anyway.
+
+bootsw bench on the drawn network
+   The bootsw bench drove one bootstrap switch into 31 lumped unit switches and 30 fF. It now
+   drives both switches through the wiring include into the drawn switch row with its units
+   idle, the extracted core and the comparators' sampling networks (``benches/bus_load.sp`` on
+   the comparator row's segments), so the gate line carries what it carries in the stage. It
+   reads the positive side's devices with its input at 1.3 V. The bench took 4.4 CPU minutes
+   over the four corners in the CI run, against 0.2 before.
+
+Bottom plates coupled through the crossing tracks
+   The first drawing split the short into two parallel halves, one in each slice, so each unit
+   needed two crossing tracks, one from each plate to the other side's slice. The two ran side by
+   side and coupled bp1p to bp1n by 16 fF (5 fF for unit 16). A capacitance between the two
+   plates counts twice for the differential signal, and the skew at tt went from +93 to +139 ps
+   (``signoff sim signoff/lynstage.toml model --corner tt``, the deck's trtol then at its default). The short is now two series halves,
+   each a 2/0.15 lvt nfet and a 4/0.35 lvt pfet from the plate to a node that one crossing track
+   a unit joins. Each plate carries about 14 fF of wiring and no coupling to its partner, and the
+   skew at tt read +87 ps with the same deck (+92.1 ps with trtol = 1, below).
+
+Series halves double the short's resistance
+   Two 2/4 um halves in series act as one 1/2 um gate, so settle.ron_prshort_ohm rose from 4.19 to
+   8.41 kohm at ss_cold, within its 10 kohm. Wider halves would add junction capacitance to every
+   plate and gate load to prb, so they were not taken.
+
+pr buffers too weak
+   prb drove 32 short pfets of 4/0.35 from a 1 um pfet and a 0.5 um nfet. In a transient of the
+   extracted block at ss_cold prb reached 10% 1.42 ns after pr rose and prd never reached 90%
+   within the 1.3 ns pulse, so the short hardly closed. The buffers are now 4/8 um (prb) and 3/6
+   um (prd). prb falls in 0.2 ns and prd rises in 0.5 ns, and prb is back at mid-rail 0.17 ns
+   after pr falls, before p1 rises.
+
+Gate-line bootstrap left its bottom plate early
+   With the drawn switch row and the comparator row's gate line, the gate line carries more than
+   the bench's old load of 30 fF and 31 lumped unit switches, and it rose after xma1 had already
+   let go of bot1. bot1 then dipped below ground and xmk1 saw 1.920 V gate to source at tt and 1.955 V at
+   ff_cold. The delay load on p1x is now 62 fF (5.5 um MIM) instead of 33 fF, which holds the
+   bottom plate until the gate line is up, and vmax_v is back at 1.840 V at tt and 1.943 V at
+   ff_cold (``signoff sim signoff/lynstage.toml bootsw --corner X``, extracted).
+
+First bootsw floorplan overstressed xmk1
+   With every row aligned to its top edge, pg1 had 20.4 fF of wiring and p1d 11.7 fF, the gate
+   line rose 340 ps after p1 and xmk1 saw 1.947 V at tt and 1.976 V at ff_cold. The switch drivers
+   are now aligned to their bottom edge and four devices are turned over, so pg1 and pg2 lie in
+   one channel and pg1 has 6.7 fF.
+
+DRC and LVS on the new blocks
+   The bootsw delay loads stood 0.84 um apart, under the 1.34 um MIM-to-metal-3 spacing (capm.11,
+   24 marks in Magic), and now stand 2 um apart. The first switch extraction put the whole block
+   on one net, because terminal positions were read from the device cell at its origin, not at
+   its row. Hops and columns narrower than the via landings left 372 m2.2 and 62 m3.2 notches,
+   and the supply spines at a 0.8 um pitch broke m3.2. Every hop, column and strap is now drawn
+   at the 0.4 um landing width, and the spines at a 1.2 um pitch. LVS refused the ideal wire
+   capacitors of the schematics, which left with the drawing. Magic's generator alternates the
+   gate contacts of l = 0.15 fingers top and bottom, so the wide reference and pr-buffer devices
+   are parallel single fingers.
+
+Couplings in the extracted bootsw
+   Every coupling between a clock or enable net and a boosted net in
+   ``build/extracted/bootsw.spice`` (``signoff extract signoff/lynstage.toml bootsw``) is below.
+   Each other pair reads zero. The two largest are each device's own gate wire beside its drain.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Clock or enable net
+        - Boosted net
+        - Coupling (fF)
+      * - p1bl
+        - bot1
+        - 0.226
+      * - fenbl
+        - bot2
+        - 0.117
+      * - fen
+        - bot2
+        - 0.031
+      * - p1d
+        - bot1
+        - 0.025
+      * - p1d
+        - pg1
+        - 0.025
+      * - fen
+        - pg2
+        - 0.025
+
+   The boosted nets carry 20.9 fF (gate, gf), 6.7 and 6.0 fF (pg1, pg2) and 67.2 and 33.5 fF (top1,
+   top2) of wiring in all. Of the last, 44.1 and 12.1 fF lie between each plate's top and bottom
+   nets beside the MIM device, which looks like the metal-4 over metal-3 area counted a second
+   time, as on the core's units. It raises the boost by about 4%, so vmax_v reads high, not low.
+
+MOSFET counts
+   .. list-table::
+      :header-rows: 1
+
+      * - Block
+        - Schematic
+        - Extracted
+        - Fingers
+      * - bootsw
+        - 37
+        - 37
+        - one finger a device, 16 um at most
+      * - mdac_switches
+        - 286 (238 before the slices)
+        - 294
+        - the 16 um and 8 um reference switches and the 8 um and 6 um pr-buffer pfets as 4 um
+          and 3 um pieces
+      * - mdac_core
+        - 18
+        - 40
+        - as drawn before
+
+   A stage transient now holds 1,002 MOSFETs: 15 comparators of 36 (540), the sub-ADC's clock
+   buffers (14), mdac_switches (294), two bootsw (74), the core (40), the ladder (30) and the
+   next-stage load (10).
+
+Skew deck truncation error
+   The skew deck fits each plate through the simulator's own time points in a 0.2 ns window, so
+   its figure followed the integration error of the whole track phase. With the default trtol of
+   7 and the 0.5 ns step the tt skew read 108.8 ps, and moved by about 11 ps when an unrelated
+   change moved the time points. With a step limit of 50, 25 and 10 ps it read 103.6, 95.4 and
+   93.5 ps, and with trtol of 2, 1 and 0.5 it read 90.3, 92.4 and 89.0 ps at the default cost.
+   The deck now sets trtol = 1 (scratch copies of the tt deck, extracted blocks).
+
+Skew not brought to 50 ps
+   The skew is +92.1, -79.5, +3.9 and -92.3 ps at tt, ss_hot, ss_cold and ff_cold (``signoff sim
+   signoff/lynstage.toml model --corner X``, extracted blocks). Its spread over the corners, 184
+   ps, comes from the MDAC's summing-node reset and the comparators' top-plate reset changing
+   differently with the corner, so it is centred within the 200 ps window but not within 100 ps.
+   Three attempts on the comparator's reset moved the spread the wrong way, each run at tt and
+   ff_cold on the drawn network:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - tt
+        - ff_cold
+      * - none (release inverter l = 0.65, lvt pfet w = 0.45, chain 0.87/0.5/0.5)
+        - +139.4
+        - -60.2
+      * - release inverter l = 0.4, 0.5, 0.9, 1.2
+        - +155.0, +161.0, +149.0, +253.0
+        - -68.7, -56.1, -68.7, +29.9
+      * - lvt pfet w = 0.55, 0.7
+        - +174.5, +261.1
+        - -54.8, -20.6
+      * - lvt pfet w = 0.42 with the chain at 0.9/0.9/0.9 or 0.87/0.7/0.7
+        - -437.1, -176.2
+        - -420.1, -257.7
+
+   These ran before the crossing tracks left the bottom plates and with the deck's default trtol,
+   so the first row is today's design at that time. The native chain cannot be made longer, because
+   the kit's nfet_03v3_nvt bins end at l = 0.908 um, and a wider lvt pfet adds its n-well to the
+   top plate. A closer match would need the comparators' reset built like the MDAC's, a
+   transmission gate of lvt devices on buffered phases.
+
+First level after calibration
+   error_lsb rose at the slow corners with the drawn network, to 0.44 LSB at ss_hot and 0.32 LSB
+   at ss_cold (``signoff sim signoff/lynstage.toml stage --corner X``). The worst level is the
+   first one, -787.5 mV, which follows the zero input of the conversions before it by a full
+   step, and at ss_hot its neighbours read 0.19 LSB. The MDAC's sampled input lags the bus by 2.4 to 2.8 ns at ss_hot (the
+   skew deck), so 21 ns of tracking leave 4e-4 to 6e-4 of the step, 0.3 to 0.5 mV. The stage read
+   0.241 LSB at ss_hot before the drawing. The levels of that run were not kept, so whether its
+   worst level was also the first one is not known.
+
 Sub-ADC and ladder
 ------------------
 
@@ -231,7 +464,7 @@ Crossings
 ---------
 
 Each block's shortest bench was run once at the crossings of the specification's ranges, with the
-MDAC core extracted and the other blocks as schematics, by ``make -j2 crossings``. Each cell is
+three drawn blocks extracted and the wiring include in every deck, by ``make -j3 crossings``. Each cell is
 ``signoff sim signoff/crossings/crossings.toml BENCH --corner CORNER --samples 0``. The
 crossings are slow_cold (ss, 1.7 V, -20 C, res and cap high), fast_hot_low (ff, 1.7 V, 85 C, res
 and cap low), and the passives against the transistors, ss_passives_low (ss, res and cap low)
@@ -252,24 +485,24 @@ highest switch resistances there. Every row was met, and no block stopped workin
    * - front switch
      - bootsw
      - vmax_v (at most 1.98 V)
-     - 1.917
-     - 1.743
-     - 1.808
-     - 1.760
+     - 1.831
+     - 1.740
+     - 1.742
+     - 1.735
    * - residue amplifier
      - settle
      - error_mv (at most 1.5 mV)
-     - 0.133
-     - 0.00845
-     - 0.00939
-     - 0.296
+     - 0.161
+     - 0.00964
+     - 0.0141
+     - 0.311
    * - residue amplifier
      - settle
      - ron_prshort_ohm (at most 10 kohm)
-     - 4192
-     - 1268
-     - 2668
-     - 1268
+     - 8415
+     - 2562
+     - 5363
+     - 2580
    * - residue amplifier
      - loop
      - phase_margin_deg (at least 60)
@@ -280,10 +513,10 @@ highest switch resistances there. Every row was met, and no block stopped workin
    * - residue amplifier
      - hd3
      - hd3_dbc (at most -56)
-     - -77.2
-     - -78.4
-     - -77.9
-     - -77.5
+     - -77.6
+     - -78.5
+     - -78.5
+     - -77.7
    * - comparator
      - offset
      - trip point without mismatch (within 30 mV)
@@ -299,12 +532,12 @@ highest switch resistances there. Every row was met, and no block stopped workin
      - 106
      - 87.7
 
-The bootsw, offset and ladder_ron cells were run again on the new bootstrap cell and the
-36-device comparator (``make -j2`` on those twelve runs), and the other cells are from the runs
-before. The comparator runs without mismatch there, so its figure only shows that it still
-decides at the middle tap (0.25 mV is the bisection's step of eight halvings). The loop gain is lowest at fast_hot_low and
-ss_passives_low (2.19 and 2.13), where the settle residue gives alpha near 1.36, just above the
-1.35 that the calibration range allows.
+All 24 runs were made on this revision. The comparator runs without mismatch there, so its
+figure only shows that it still decides at the middle tap (0.25 mV is the bisection's step of
+eight halvings). The short's resistance is highest at slow_cold, 8.4 kohm, because it is now two
+series halves (see Drawn sampling network). In the runs before the drawing, the loop gain was
+lowest at fast_hot_low and ss_passives_low (2.19 and 2.13), where the settle residue gives alpha
+near 1.36, just above the 1.35 that the calibration range allows.
 
 Real-number model
 -----------------
@@ -375,7 +608,7 @@ the stage logs), MOSFETs in the stage deck, and the logic's cells.
    * - Logic with one multiplier at its true widths, stock ABC (see Logic)
      - 5,405 cells
      - 2,503 cells after synthesis, 2,580 routed
-     - flow from 18.6 to 23.5 CPU minutes to 6.3 (the flow's own count in this CI run)
+     - flow from 18.6 to 23.5 CPU minutes to 6.3, and 5.0 in the final CI run (the flow's own count)
    * - Comparator from 44 to 36 devices (see Sub-ADC and ladder)
      - 1,064 MOSFETs a stage transient, 167,975 iterations at tt
      - 946 MOSFETs, 171,190 iterations at tt
@@ -390,17 +623,17 @@ every core given to signoff the four stage corners and the short benches put 12 
 simulators on 8 cores. A 20-period trial of the tt stage deck took 107 s of CPU time alone on one
 core, 125 and 126 s each when two shared one core, and 112 to 125 s each when four ran on four
 cores beside three other simulators. ``.ci/run`` therefore gives signoff half the cores, at least
-two, so the stage's eight transients run on eight cores. The run took 33 minutes on 8 cores
+two, so the stage's eight transients run on eight cores. That run took 33 minutes on 8 cores
 against 43 before. On a 2-core machine signoff gets two cores, the two stage corners then share
 them four ways, and the run is bound by its CPU minutes, about 80 to 95 minutes.
 
-In this CI run each stage transient took 5.4 ms of CPU time a Newton iteration (15.7 CPU minutes
-for 174,861 iterations at tt), against about 8 to 9 ms in the last run before the cuts (22.8 to
-25.5 CPU minutes a transient for 156,000 to 182,000 iterations), so most of the stage's saving comes from the lower load and
-only about a tenth from its fewer devices. The iterations themselves rose by 2 to 4% with the
+In the CI run after these cuts each stage transient took 5.4 ms of CPU time a Newton iteration
+(15.7 CPU minutes for 174,861 iterations at tt), against about 8 to 9 ms in the last run before
+the cuts (22.8 to 25.5 CPU minutes a transient for 156,000 to 182,000 iterations), so most of the
+stage's saving came from the lower load and only about a tenth from its fewer devices. The iterations themselves rose by 2 to 4% with the
 new comparator and bootstrap cells (174,861 at tt against 167,975 before both).
 
-.. list-table:: Stage transients in this CI run (``rusage all``)
+.. list-table:: Stage transients in the final CI run (``rusage all``)
    :header-rows: 1
 
    * - Corner
@@ -411,32 +644,32 @@ new comparator and bootstrap cells (174,861 at tt against 167,975 before both).
      - CPU minutes
    * - tt
      - nominal, shifted
-     - 174,861, 174,595
-     - 37,223, 37,226
-     - 8,222, 8,193
-     - 15.7, 15.7
+     - 170,527, 170,120
+     - 37,253, 37,181
+     - 7,815, 7,801
+     - 16.3, 16.2
    * - ss_hot
      - nominal, shifted
-     - 164,702, 164,799
-     - 35,466, 35,467
-     - 7,614, 7,676
-     - 14.9, 15.0
+     - 163,715, 163,720
+     - 35,776, 35,723
+     - 7,758, 7,796
+     - 16.0, 15.6
    * - ss_cold
      - nominal, shifted
-     - 174,684, 174,256
-     - 36,938, 36,922
-     - 7,457, 7,394
-     - 15.4, 14.8
+     - 177,670, 177,720
+     - 37,490, 37,467
+     - 8,374, 8,359
+     - 16.6, 17.2
    * - ff_cold
      - nominal, shifted
-     - 181,878, 182,021
-     - 38,554, 38,503
-     - 8,225, 8,312
-     - 15.9, 15.8
+     - 178,066, 178,368
+     - 38,394, 38,356
+     - 8,400, 8,435
+     - 16.8, 16.9
 
-A stage transient holds 946 MOSFETs: 15 comparators of 36 (540), the sub-ADC's clock buffers
-(14), mdac_switches (238), two bootstrap switches of 37 (74), the extracted core (40), the
-ladder (30) and the next-stage load (10).
+A stage transient holds 1,002 MOSFETs: 15 comparators of 36 (540), the sub-ADC's clock buffers
+(14), mdac_switches (294 extracted), two bootstrap switches of 37 (74), the extracted core (40), the
+ladder (30) and the next-stage load (10). Before the drawing it held 946.
 
 Not taken: the model bench and its planted fault, which reruns the block simulations at four
 corners, took 4.7 and 5.5 CPU minutes, about 1.2 a corner, and more than half of each corner is
@@ -447,6 +680,15 @@ accepted points a period, about 15 to 20 around each of the ten clock edges and 
 parts of track and amplify, where the 1 ns step limit holds them. A 2 ns limit was already
 rejected for moving residues by 0.09 mV, and the edges are the bench's 100 ps phases, so nothing
 was cut there.
+
+The drawn sampling network added work back. A stage transient now holds 1,002 MOSFETs against
+946 (the single-side slices, their series short halves and the pr buffers in mdac_switches), and
+took 163,715 to 178,368 iterations, within 3% of the run before, at 5.6 to 5.9 ms of CPU a
+Newton iteration. The bootsw bench now simulates both bootstrap switches with the drawn switch
+row, the core and the comparators' sampling networks, so it went from 0.2 to 4.4 CPU minutes,
+and the model bench and its fault rose by about 8 minutes with the skew deck's tighter
+truncation error and the heavier network. The whole run took 182.2 CPU minutes, within the 200
+of the budget but over the 160 aimed at.
 
 These are the CPU minutes of the final CI run of ``.ci/run`` on a clean clone of this revision
 (8 cores, both configurations, summed over corners and samples). The whole figure is what the run
@@ -464,70 +706,69 @@ The stage's figure is its own count, and the flow's too.
    * - lynstage
      - stage
      - 4 corners, two transients and the model's block runs each
-     - 125.9 (32.1 tt, 30.5 ss_hot, 30.9 ss_cold, 32.4 ff_cold)
-   * - lynstage
-     - flow
-     - once, one thread
-     - 6.3
-   * - lynstage
-     - model under the planted ladder fault
-     - 4 corners
-     - 5.5
+     - 135.7 (33.5 tt, 32.6 ss_hot, 34.8 ss_cold, 34.8 ff_cold)
    * - lynstage
      - model
      - 4 corners, block runs and the model
-     - 4.7
+     - 10.5
+   * - lynstage
+     - model under the planted ladder fault
+     - 4 corners
+     - 7.6
    * - lynstage
      - offset
      - 30 seeded samples at tt
-     - 4.4
+     - 5.8
    * - lynstage
      - hd3
      - 4 corners
-     - 3.3
+     - 5.7
+   * - lynstage
+     - flow
+     - once, one thread
+     - 5.0
+   * - lynstage
+     - bootsw
+     - 4 corners
+     - 4.4
    * - lynstage
      - power
      - tt
-     - 1.7
+     - 2.3
+   * - lynstage
+     - settle
+     - 4 corners
+     - 0.9
    * - lynstage
      - settle under the planted opamp fault
      - 4 corners
      - 0.8
    * - lynstage
-     - settle
-     - 4 corners
-     - 0.7
-   * - lynstage
-     - bootsw
-     - 4 corners
-     - 0.2
+     - loop, noise, ladder_ron, opamp_noise
+     - 4, 2, 4 and 4 corners
+     - 0.2 in all
    * - lynstage
      - logic, and under the planted logic fault
      - once each
      - under 0.1 each
-   * - lynstage
-     - loop, noise, ladder_ron, opamp_noise
-     - 4, 2, 4 and 4 corners
-     - under 0.1 each
    * - mdac_core
      - settle
      - 4 corners
-     - 0.7
+     - 0.9
    * - mdac_core
-     - drc, lvs, pex and the planted layout fault
+     - drc, lvs, pex, lef and the two planted layout faults
      - once each
-     - 0.1
+     - 0.2
    * - all
      - installs, build, tests, signoff itself and runs too short to sample
      -
-     - 1.7
+     - 2.2
    * - all
      - the whole ``.ci/run``
      -
-     - 156.2
+     - 182.2
 
-The run took 33 minutes on 8 cores and ended in SIGNOFF PASS for lynstage and SIGNOFF OPEN for
-mdac_core, whose only open row is core_settling.
+The run took 37 minutes on 8 cores and ended in SIGNOFF PASS for both configurations.
 
 Logic
 -----

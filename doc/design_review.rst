@@ -180,8 +180,8 @@ Fourth round: the drawn sampling network and the CPU budget
 -----------------------------------------------------------
 
 This round read the plan for drawing bootsw and mdac_switches and the restated CPU budget, with
-short simulations of the bootstrap cell at ff_cold. U2, U4 and U5 concern the drawn sampling
-network, which is not built yet, so they have no cover yet and stand in ``signoff/pending``.
+short simulations of the bootstrap cell at ff_cold. Both blocks are now drawn and every bench
+simulates their extraction.
 
 .. list-table::
    :header-rows: 1
@@ -200,10 +200,10 @@ network, which is not built yet, so they have no cover yet and stand in ``signof
      - The schematic is brought to at most 1.95 V at every corner before the cell is drawn. In
        the layout the clock and enable nets stay off the boosted nets behind a grounded track and
        never under a bootstrap plate, and their couplings are read from the extraction.
-     - The bootsw bench (project row bootsw_voltage) at every corner, now at most 1.941 V on the
-       schematic. A scratch run with 1 fF from fen, fenb or p1b to each boosted net gave at most
-       1.958 V at ff_cold (design notes). The bench on the extracted cell and the couplings read
-       from it come with the drawing, which is not built yet.
+     - The bootsw bench (project row bootsw_voltage) at every corner on the extracted cell and the
+       drawn network, at most 1.943 V in the final CI run. The couplings between the clock and
+       enable nets and the boosted nets in the extracted cell are at most 0.23 fF each, listed in
+       the design notes.
    * - U2
      - No netlist gave the sampling bus any resistance, and the sub-ADC put all 15 comparators on
        one bus node. A 0.5 um metal-2 bus along 15 comparators would make the far one sample about
@@ -212,8 +212,9 @@ network, which is not built yet, so they have no cover yet and stand in ``signof
      - The wiring between blocks becomes one include of metal-resistor segments, one a comparator
        pitch, at the floorplan's widths, and the bus along the comparators is at least 3 um of
        metal 2. The skew is closed again with these segments.
-     - Not built yet. The skew deck at every corner with the segmented bus will cover it, with the
-       near-to-far bus delay that it prints.
+     - The skew deck at every corner with the segmented bus of ``cells/wiring.sp`` (project row
+       skew, -92.3 to +92.1 ps in the final CI run), which prints the bus delay from the feed at
+       comparator 8 to comparators 1 and 15 (at most 1.31 ps).
    * - U3
      - Eight stage transients and the other benches already took more than 200 CPU minutes, and
        every drawn block adds MOSFETs, one for each finger, and checks in two configurations.
@@ -222,21 +223,25 @@ network, which is not built yet, so they have no cover yet and stand in ``signof
        time points and MOSFET counts, and every drawn block uses the fewest fingers that fit.
      - ``.ci/run`` prints its own CPU minutes at its end, and the design notes record them with
        every bench's minutes, the stage's iterations and time points, the MOSFET counts and the
-       logic's cells for each CI run. The cuts so far: the logic from 5,405 to 2,580 cells, the
-       comparator from 44 to 36 devices, and signoff on half the cores. The final CI run took
-       156.2 CPU minutes. The drawn blocks' extracted MOSFET counts come with the drawing.
+       logic's cells for each CI run. The cuts: the logic from 5,405 to 2,580 cells, the comparator
+       from 44 to 36 devices, and signoff on half the cores. CI took 156.2 CPU minutes before the
+       drawing and 182.2 with the drawn network. The drawn blocks'
+       extracted MOSFET counts (bootsw 37 against 37, mdac_switches 294 against 286) are in the
+       design notes.
    * - U4
      - A slice that holds both sides of a unit cannot reach the core's bottom-plate ports, which
        lie 67.7 um apart for unit 1 and 1.7 um for unit 16, with wires of equal length.
      - minor
      - mdac_switches is two mirrored half-rows of single-side slices, each in the order of its
        side's ports.
-     - Not built yet. The layout picture and the skew deck on the drawn slices will cover it.
+     - The layout picture in the datasheet, the LVS match of the drawn block, and the skew deck on
+       the extracted slices.
    * - U5
      - settle, loop, noise, bootsw and offset instantiate the leaf cells directly, so once the wire
        loads leave the drawn leaves these decks would run with a lighter bus than the stage.
      - minor
      - The estimated wiring between blocks is one include, used by the levels and by every deck
        that instantiates leaves.
-     - Not built yet. The settle and bootsw benches on the drawn network with that include will
-       cover it.
+     - ``cells/wiring.sp``, used by mdac, subadc and stage and by the settle, loop, noise, hd3,
+       bootsw, offset and skew decks and the model's block simulations. The settle bench (project
+       rows settling and core_settling) and the bootsw bench run on the drawn network with it.
