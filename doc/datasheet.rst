@@ -463,7 +463,7 @@ Long records
 ------------
 
 These runs are too long for CI and were run once with the make targets named, on the extracted
-core. Their figures are not judged by signoff and are recorded here as they came out.
+blocks. Their figures are not judged by signoff and are recorded here as they came out.
 
 .. list-table::
    :header-rows: 1
@@ -476,19 +476,19 @@ core. Their figures are not judged by signoff and are recorded here as they came
        model_lsb was 0.148 LSB.
    * - model linearity over a ramp of 64 points an LSB, noise off (``make model-linearity``,
        ss_hot, model)
-     - DNL within 0.078 LSB and INL within 0.117 LSB of a best-fit line, no missing codes
+     - DNL within 0.093 LSB and INL within 0.112 LSB of a best-fit line, no missing codes
    * - model over 100 seeds of unit mismatch at the kit's sigma of 0.094% for a 50 fF unit,
        noise off (``make model-mismatch``, tt and ss_hot, model)
-     - error_lsb at most 0.103 LSB at tt (mean 0.059) and 0.171 LSB at ss_hot (mean 0.142), no
+     - error_lsb at most 0.103 LSB at tt (mean 0.058) and 0.252 LSB at ss_hot (mean 0.203), no
        seed over 1 LSB
 
 The stage mismatch record (``make stage-mismatch``) runs the whole stage with the kit's
-mismatch on every device, in six seeded samples at tt and at ss_hot, on the extracted core.
+mismatch on every device, in six seeded samples at tt and at ss_hot, on the extracted blocks.
 Each sample calibrates and converts the 64 levels once, without the shifted run or the model.
 Every sample met the 1 LSB limit of error_lsb. offset_lsb is the mean offset of the 64 levels,
 which error_lsb removes and which calibration does not measure.
 
-.. list-table:: Stage with mismatch (make stage-mismatch, extracted core)
+.. list-table:: Stage with mismatch (make stage-mismatch, extracted blocks)
    :header-rows: 1
 
    * - Corner
@@ -498,68 +498,70 @@ which error_lsb removes and which calibration does not measure.
      - error_lsb (at most 1.0)
    * - tt
      - 1
-     - 1.4466
-     - -2.60
-     - 0.035
+     - 1.4446
+     - +3.04
+     - 0.090
    * - tt
      - 2
-     - 1.4427
-     - -2.11
-     - 0.078
+     - 1.4443
+     - +0.72
+     - 0.097
    * - tt
      - 3
-     - 1.4405
-     - -0.50
-     - 0.062
+     - 1.4485
+     - +0.58
+     - 0.084
    * - tt
      - 4
-     - 1.4520
-     - +1.81
-     - 0.069
+     - 1.4521
+     - -2.15
+     - 0.034
    * - tt
      - 5
-     - 1.4495
-     - +1.94
-     - 0.062
+     - 1.4496
+     - +1.51
+     - 0.072
    * - tt
      - 6
-     - 1.4504
-     - +1.58
-     - 0.077
+     - 1.4505
+     - -1.18
+     - 0.068
    * - ss_hot
      - 1
-     - 1.4028
-     - -2.61
-     - 0.302
+     - 1.4001
+     - +3.00
+     - 0.379
    * - ss_hot
      - 2
-     - 1.3985
-     - -2.16
-     - 0.280
+     - 1.3996
+     - +0.66
+     - 0.407
    * - ss_hot
      - 3
-     - 1.3960
-     - -0.55
-     - 0.261
+     - 1.4041
+     - +0.56
+     - 0.440
    * - ss_hot
      - 4
-     - 1.4089
-     - +1.76
-     - 0.239
+     - 1.4087
+     - -2.20
+     - 0.454
    * - ss_hot
      - 5
-     - 1.4063
-     - +1.84
-     - 0.289
+     - 1.4054
+     - +1.44
+     - 0.439
    * - ss_hot
      - 6
-     - 1.4071
-     - +1.52
-     - 0.297
+     - 1.4067
+     - -1.25
+     - 0.433
 
 The pr-low run was made on an earlier revision, before the logic's code register, the one-multiplier
-solve, the new bootstrap cell and the 36-device comparator. The model records were made on this
-revision's logic and block runs.
+solve, the new bootstrap cell, the 36-device comparator and the drawn sampling network. The model
+and stage mismatch records were made on this revision. The ss_hot samples read 0.38 to 0.45 LSB,
+near the 0.440 LSB of the stage without mismatch, whose worst level is the first one after
+calibration (see the design notes).
 
 Each block's shortest bench was also run once at the crossings of the specification's ranges
 (slow and cold, fast and hot at 1.7 V, and the passives against the transistors), with every row

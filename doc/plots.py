@@ -53,7 +53,7 @@ def residue_transfer(runs):
     lsb_mv = 0.8 / 8192 * 1e3
     figure, axes = plt.subplots(figsize=(6, 3.4))
     axes.plot(levels[:, 0], levels[:, 1] * lsb_mv, "o", markersize=4,
-              label="transistors, extracted core")
+              label="transistors, extracted blocks")
     axes.plot(levels[:, 0], levels[:, 4] * lsb_mv, "x", markersize=5, label="model")
     axes.axhline(200, color="0.6", linewidth=0.8)
     axes.axhline(-200, color="0.6", linewidth=0.8)
