@@ -122,6 +122,8 @@ Drawn blocks
 
 Three of the stage's blocks are drawn. ``make layout`` builds each one's GDS into ``build/gds/``
 and a LEF view of it into ``build/lef/``, and every bench simulates their extracted netlists. The
+areas come from the CI run's ``signoff run signoff/mdac_core.toml`` (layout), and the pins from
+the LEF views. The
 ladder and the comparators are still schematics.
 
 .. list-table::

@@ -235,6 +235,12 @@ DRC and LVS on the new blocks
    gate contacts of l = 0.15 fingers top and bottom, so the wide reference and pr-buffer devices
    are parallel single fingers.
 
+LEF ports from Magic
+   ``layout/lef.tcl`` first looped over ``port list``, which Magic does not have, and then over
+   ``port next``, which stopped after the first port, so only bp1p got its direction. The script
+   now walks the port indices from ``port first`` to ``port last`` and sets each port's class and
+   use by its name.
+
 Couplings in the extracted bootsw
    Every coupling between a clock or enable net and a boosted net in
    ``build/extracted/bootsw.spice`` (``signoff extract signoff/lynstage.toml bootsw``) is below.
@@ -271,6 +277,8 @@ Couplings in the extracted bootsw
    time, as on the core's units. It raises the boost by about 4%, so vmax_v reads high, not low.
 
 MOSFET counts
+   Counted in the schematics and in the netlists of ``signoff extract signoff/lynstage.toml``.
+
    .. list-table::
       :header-rows: 1
 
@@ -972,6 +980,11 @@ XSPICE tightens the transient
    ngspice sets trtol to 1 when an XSPICE device is present, which roughly doubles the stage's
    time steps. The stage decks set ``xtrtol=7``, the analog default, because the logic's events are
    timed by the bridges and not by the truncation error.
+
+Scratch decks read other figures
+   A skew deck copied out of a signoff run and run by plain ``ngspice -b`` gave 104.3 ps where
+   signoff's run gave 87.3 ps from the same files, because signoff's runs start ngspice in
+   ``ngbehavior=hsa``. A scratch run needs a ``.spiceinit`` with that line in its folder.
 
 Time step capped by the print step
    ``tran 50p`` capped every step at 50 ps, and the power bench took 16 minutes for 18 periods.
