@@ -18,7 +18,10 @@ FIRST_LEVEL = 68
 LEVELS = 64
 CONVERSIONS = FIRST_LEVEL + LEVELS
 STOP_PERIODS = RESET_PERIODS + CONVERSIONS
-LADDER_SHIFT_V = 0.0114
+MIN_REGION_CHANGES = 6
+
+# shifted runs: ladp down and ladn up by this much moves T_1 and T_15 20 mV inwards
+SHIFTS = {"inward": 0.0114, "outward": -0.0114}
 
 # phases: name, rise and fall in ns within the period
 PHASES = [("p1", 1.0, 22.5), ("p1e", 1.0, 22.0), ("p2", 24.0, 49.0),
@@ -215,8 +218,9 @@ def main():
         mismatch_sample(corner)
         return
 
-    # run the two calibrations side by side, the model's block runs meanwhile
-    runs = [start("nominal", 0.0, corner), start("shifted", LADDER_SHIFT_V, corner)]
+    # run the three calibrations side by side, the model's block runs meanwhile
+    runs = [start("nominal", 0.0, corner)] + [start(name, shift, corner)
+                                               for name, shift in SHIFTS.items()]
     try:
         parameters, minutes_blocks = blocks.model_parameters(corner, corner["dir"],
                                                              sampling=False)
@@ -225,19 +229,28 @@ def main():
             process.kill()
         sys.exit(f"stage: {error}")
     ended = [wait(r) for r in runs]
-    (nominal, minutes_nominal), (shifted, minutes_shifted) = [finish(e, corner) for e in ended]
+    finished = [finish(e, corner) for e in ended]
+    nominal = finished[0][0]
+    shifted = {name: rows for name, (rows, _) in zip(SHIFTS, finished[1:])}
+    minutes_runs = sum(minutes for _, minutes in finished)
 
     vrefp = float(corner["vrefp"])
     vrefn = float(corner["vrefn"])
     first = nominal.corrected[FIRST_LEVEL:CONVERSIONS]
-    second = shifted.corrected[FIRST_LEVEL:CONVERSIONS]
     alpha = calibration.calibrate(nominal.code[:64]).alpha
-    alpha_shifted = calibration.calibrate(shifted.code[:64]).alpha
     error = figures.error_lsb(first, vrefp, vrefn)
     offset = figures.offset_lsb(first, vrefp, vrefn)
-    shift = figures.shift_lsb(first, second, vrefp, vrefn)
-    changed = figures.region_changes(nominal.d[FIRST_LEVEL:CONVERSIONS],
-                                     shifted.d[FIRST_LEVEL:CONVERSIONS])
+
+    # compare each shifted run with the nominal one, level by level
+    shift = {}
+    changed = {}
+    alpha_shifted = {}
+    for name, rows in shifted.items():
+        shift[name] = figures.shift_lsb(first, rows.corrected[FIRST_LEVEL:CONVERSIONS],
+                                        vrefp, vrefn)
+        changed[name] = figures.region_changes(nominal.d[FIRST_LEVEL:CONVERSIONS],
+                                               rows.d[FIRST_LEVEL:CONVERSIONS])
+        alpha_shifted[name] = calibration.calibrate(rows.code[:64]).alpha
 
     try:
         model_lsb, differences, levels = model_figures(parameters, nominal, corner["dir"])
@@ -245,20 +258,29 @@ def main():
         sys.exit(f"stage: {error}")
     write_levels(Path(corner["dir"]) / "levels.txt", nominal, levels)
 
-    print(f"cpu_min = {minutes_nominal + minutes_shifted + minutes_blocks:.1f}")
+    print(f"cpu_min = {minutes_runs + minutes_blocks:.1f}")
     print(f"alpha = {alpha:.5f}")
-    print(f"alpha_shifted = {alpha_shifted:.5f}")
+    for name in SHIFTS:
+        print(f"alpha_{name} = {alpha_shifted[name]:.5f}")
     print(f"offset_lsb = {offset:.4f}")
-    print(f"regions_changed = {changed}")
+    print(f"first_sample_codes = {calibration.first_sample_codes(nominal.code[:64])}")
+    for name in SHIFTS:
+        print(f"regions_changed_{name} = {changed[name]}")
     print(f"error_lsb = {error:.4f}")
-    print(f"shift_lsb = {shift:.4f}")
+    for name in SHIFTS:
+        print(f"shift_{name}_lsb = {shift[name]:.4f}")
+    print(f"shift_lsb = {max(shift.values()):.4f}")
     blocks.print_parameters(parameters, sampling=False)
     print(f"alpha_difference = {differences['alpha']:.5f}")
     for j in range(1, 17):
         print(f"beta_{j}_difference = {differences[f'beta_{j}']:.2f}")
     print(f"model_lsb = {model_lsb:.4f}")
-    if changed < 6:
-        sys.exit(f"stage: only {changed} levels changed region in the shifted run, "
+
+    # The levels sit 12.5 mV beside the nominal thresholds and the feeds pull the thresholds
+    # about 1.5% inwards, so the outward run moves few levels across one and only the
+    # inward run's count is held.
+    if changed["inward"] < MIN_REGION_CHANGES:
+        sys.exit(f"stage: only {changed['inward']} levels changed region in the inward run, "
                  "so shift_lsb tests nothing")
 
 

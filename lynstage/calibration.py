@@ -86,6 +86,18 @@ def jumps2_from_codes(codes):
     return tuple(result)
 
 
+def first_sample_codes(codes):
+    """Worst |A1 - A2| over the 16 calibration steps, in digitizer codes.
+
+    The two A conversions of a step take the same taps and the same forced
+    decisions, so they differ by what the first one keeps of the tap change.
+    """
+    codes = [check_code(c) for c in codes]
+    if len(codes) != CONVERSIONS:
+        raise ValueError(f"calibration needs {CONVERSIONS} codes, got {len(codes)}")
+    return max(abs(codes[4 * step] - codes[4 * step + 3]) for step in range(16))
+
+
 def prefix_sums(jumps2):
     """Doubled prefix sums 2 beta_0 .. 2 beta_16."""
     beta2 = [0]

@@ -61,6 +61,28 @@ def test_order_abba():
     assert [j / 2 for j in cal.jumps2] == LARGE_FIRST
 
 
+@pytest.mark.parametrize("first, second", [(-12, 5), (5, -12)])
+def test_first_sample_worst(first, second):
+    # A kick on the first A conversion of a step stands out against the second A
+    kicks = np.zeros(64)
+    kicks[4 * 3] = first
+    kicks[4 * 9] = second
+    weights = synthetic.unit_weights(LARGE_FIRST)
+    codes = synthetic.calibration_codes(weights, kicks)
+    worst = calibration.first_sample_codes(codes)
+    print(f"\nA1 kicks {first} and {second} codes: first_sample_codes = {worst}")
+    assert worst == 12
+    assert calibration.first_sample_codes(synthetic.calibration_codes(weights)) == 0
+
+
+def test_first_sample_needs_every_code():
+    codes = synthetic.calibration_codes(synthetic.unit_weights(LARGE_FIRST))
+    with pytest.raises(ValueError):
+        calibration.first_sample_codes(codes[:63])
+    with pytest.raises(ValueError):
+        calibration.first_sample_codes(codes[:63] + [5000])
+
+
 def test_schedule():
     assert calibration.schedule(0) == (1, 0, False, False)
     assert calibration.schedule(1) == (1, 0, True, False)
