@@ -3,26 +3,25 @@
 + sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 calp caln vdd vss
 
 * resistor string, tap0 = ladn, tap16 = ladp
-* A 500 ohm string behind a 10 um mux left the bus 0.56 mV short of a new tap
-* one period after each calibration step at ss_hot, which biased every jump by
-* about 7 codes. A lower string moves the thresholds, through the 50 ohm feeds,
-* until too few levels change region in the shifted stage run.
-xr1 ladn tap1 vss sky130_fd_pr__res_high_po w=5.73 l=5.8  $ 410 ohm, so the bus settles between calibration steps
-xr2 tap1 tap2 vss sky130_fd_pr__res_high_po w=5.73 l=5.8
-xr3 tap2 tap3 vss sky130_fd_pr__res_high_po w=5.73 l=5.8
-xr4 tap3 tap4 vss sky130_fd_pr__res_high_po w=5.73 l=5.8
-xr5 tap4 tap5 vss sky130_fd_pr__res_high_po w=5.73 l=5.8
-xr6 tap5 tap6 vss sky130_fd_pr__res_high_po w=5.73 l=5.8
-xr7 tap6 tap7 vss sky130_fd_pr__res_high_po w=5.73 l=5.8
-xr8 tap7 tap8 vss sky130_fd_pr__res_high_po w=5.73 l=5.8
-xr9 tap8 tap9 vss sky130_fd_pr__res_high_po w=5.73 l=5.8
-xr10 tap9 tap10 vss sky130_fd_pr__res_high_po w=5.73 l=5.8
-xr11 tap10 tap11 vss sky130_fd_pr__res_high_po w=5.73 l=5.8
-xr12 tap11 tap12 vss sky130_fd_pr__res_high_po w=5.73 l=5.8
-xr13 tap12 tap13 vss sky130_fd_pr__res_high_po w=5.73 l=5.8
-xr14 tap13 tap14 vss sky130_fd_pr__res_high_po w=5.73 l=5.8
-xr15 tap14 tap15 vss sky130_fd_pr__res_high_po w=5.73 l=5.8
-xr16 tap15 ladp vss sky130_fd_pr__res_high_po w=5.73 l=5.8
+* In calibration the bus is fed through the string, whose resistance sets how long
+* the sampling network's reset currents disturb the sample after a tap change. The
+* end segments are 25 ohm short, so the 50 ohm feeds pull the thresholds in by 1.5%.
+xr1 ladn tap1 vss sky130_fd_pr__res_high_po w=5.73 l=1.86  $ 178 ohm, 25 ohm short, see above
+xr2 tap1 tap2 vss sky130_fd_pr__res_high_po w=5.73 l=2.3  $ 203 ohm, settles the first sample after a tap change
+xr3 tap2 tap3 vss sky130_fd_pr__res_high_po w=5.73 l=2.3
+xr4 tap3 tap4 vss sky130_fd_pr__res_high_po w=5.73 l=2.3
+xr5 tap4 tap5 vss sky130_fd_pr__res_high_po w=5.73 l=2.3
+xr6 tap5 tap6 vss sky130_fd_pr__res_high_po w=5.73 l=2.3
+xr7 tap6 tap7 vss sky130_fd_pr__res_high_po w=5.73 l=2.3
+xr8 tap7 tap8 vss sky130_fd_pr__res_high_po w=5.73 l=2.3
+xr9 tap8 tap9 vss sky130_fd_pr__res_high_po w=5.73 l=2.3
+xr10 tap9 tap10 vss sky130_fd_pr__res_high_po w=5.73 l=2.3
+xr11 tap10 tap11 vss sky130_fd_pr__res_high_po w=5.73 l=2.3
+xr12 tap11 tap12 vss sky130_fd_pr__res_high_po w=5.73 l=2.3
+xr13 tap12 tap13 vss sky130_fd_pr__res_high_po w=5.73 l=2.3
+xr14 tap13 tap14 vss sky130_fd_pr__res_high_po w=5.73 l=2.3
+xr15 tap14 tap15 vss sky130_fd_pr__res_high_po w=5.73 l=2.3
+xr16 tap15 ladp vss sky130_fd_pr__res_high_po w=5.73 l=1.86  $ 178 ohm, 25 ohm short
 
 * calibration mux, tap i to calp and tap 16-i to caln
 * Native devices are used because an lvt pair has less than 0.15 V of overdrive
