@@ -278,40 +278,69 @@ of -1.3% to +1.3% so that calibration has real mismatch to remove.
      - ff_cold
    * - error_lsb, input error over 64 levels, slope held at 1 (LSB)
      - at most 1.0
-     - 0.104
-     - 0.440
-     - 0.322
-     - 0.038
-   * - shift_lsb, change with the ladder taps moved 20 mV (LSB)
-     - at most 0.3
-     - 0.125
-     - 0.250
-     - 0.250
      - 0.063
-   * - levels that changed region in the shifted run
+     - 0.450
+     - 0.300
+     - 0.043
+   * - shift_lsb, worse of the two shifted runs below (LSB)
+     - at most 0.3
+     - 0.063
+     - 0.125
+     - 0.125
+     - 0.063
+   * - shift with T1 and T15 moved 20 mV inwards (LSB, project row)
+     - at most 0.3
+     - 0.063
+     - 0.125
+     - 0.125
+     - 0.063
+   * - shift with T1 and T15 moved 20 mV outwards (LSB, project row)
+     - at most 0.3
+     - 0.063
+     - 0.063
+     - 0.063
+     - 0.063
+   * - levels that changed region, inward run
      - at least 6
      - 10
      - 10
      - 10
      - 8
+   * - levels that changed region, outward run
+     -
+     - 0
+     - 0
+     - 0
+     - 2
+   * - first_sample_codes, worst first A against second A of a calibration step (codes)
+     -
+     - 1
+     - 4
+     - 3
+     - 0
    * - alpha from calibration
      -
-     - 1.4477
-     - 1.4033
-     - 1.4576
-     - 1.4701
+     - 1.4481
+     - 1.4056
+     - 1.4594
+     - 1.4698
    * - model_lsb, model against transistors (LSB)
      - at most 0.5
      - 0.022
      - 0.242
-     - 0.139
+     - 0.140
      - 0.066
    * - model alpha minus transistor alpha
      -
-     - -0.0008
-     - -0.0001
-     - -0.0004
      - -0.0010
+     - -0.0022
+     - -0.0020
+     - -0.0006
+
+The inward run moves ladp and ladn 11.4 mV towards each other and the outward run 11.4 mV apart,
+each calibrated from reset. The 64 levels sit 12.5 mV beside the nominal thresholds, and the
+feeds pull the thresholds 1.1 to 2.1% inwards, so the outward run moves few levels across a
+threshold and mostly compares two calibrations at the same decisions.
 
 .. list-table:: Residue amplifier and sub-ADC, before calibration
    :header-rows: 1
@@ -348,10 +377,10 @@ of -1.3% to +1.3% so that calibration has real mismatch to remove.
      -
    * - sampling skew, comparators after the MDAC (skew deck in the model bench, extracted), ps
      - within 100
-     - +92.1
-     - -79.5
-     - +3.9
-     - -92.3
+     - +93.0
+     - -70.3
+     - +2.1
+     - -93.9
    * - worst bootstrap device voltage (bootsw, extracted), V
      - at most 1.98
      - 1.840
@@ -370,7 +399,7 @@ of -1.3% to +1.3% so that calibration has real mismatch to remove.
      - -22.2 to +23.8 mV (mean +0.8, sigma 7.7)
    * - power from the supply, references and ladder at 20 MS/s (power, tt, extracted)
      - at most 5 mW
-     - 1.513 mW
+     - 1.609 mW
    * - drawn block areas (layout)
      - reported
      - mdac_core 14,610 um2, mdac_switches 14,014 um2, bootsw 5,283 um2 (two used)
@@ -393,22 +422,22 @@ ladder and the comparators are schematics and are not counted yet.
      - ff_cold
    * - SNDR with the 12-bit back end, dB
      - at least 57
-     - 66.3
-     - 66.1
-     - 68.0
-     - 67.0
+     - 66.0
+     - 66.0
+     - 67.9
+     - 66.5
    * - SFDR with the 12-bit back end, dB (stretch row)
      - at least 68
-     - 69.6
+     - 68.9
      - 69.5
-     - 71.6
-     - 71.1
+     - 71.4
+     - 69.9
    * - SNDR of the 10-bit output word, D rounded to 1.5625 mV, dB (project row)
      - at least 59
-     - 60.7
+     - 60.6
      - 60.6
      - 61.0
-     - 60.8
+     - 60.6
    * - alpha of the forced MDAC
      -
      - 1.4472
@@ -473,20 +502,20 @@ blocks. Their figures are not judged by signoff and are recorded here as they ca
    * - Run (command, corner, source)
      - Result
    * - stage with pr held low (``make pr-low``, ss_hot, extracted)
-     - error_lsb 0.266 LSB and shift_lsb 0.313 LSB, against 0.259 and 0.250 with pr. The shift
-       misses its 0.3 LSB limit without pr, so the bottom-plate short is needed at ss_hot.
-       model_lsb was 0.148 LSB.
+     - error_lsb 0.438 LSB and shift_lsb 0.125 LSB (both directions), against 0.450 and 0.125
+       with pr. With the 203 ohm ladder, holding pr low moves neither figure beyond one corrected
+       code at ss_hot. model_lsb was 0.245 LSB.
    * - model linearity over a ramp of 64 points an LSB, noise off (``make model-linearity``,
        ss_hot, model)
-     - DNL within 0.093 LSB and INL within 0.112 LSB of a best-fit line, no missing codes
+     - DNL within 0.078 LSB and INL within 0.105 LSB of a best-fit line, no missing codes
    * - model over 100 seeds of unit mismatch at the kit's sigma of 0.094% for a 50 fF unit,
        noise off (``make model-mismatch``, tt and ss_hot, model)
-     - error_lsb at most 0.103 LSB at tt (mean 0.058) and 0.252 LSB at ss_hot (mean 0.203), no
+     - error_lsb at most 0.108 LSB at tt (mean 0.057) and 0.247 LSB at ss_hot (mean 0.203), no
        seed over 1 LSB
 
 The stage mismatch record (``make stage-mismatch``) runs the whole stage with the kit's
 mismatch on every device, in six seeded samples at tt and at ss_hot, on the extracted blocks.
-Each sample calibrates and converts the 64 levels once, without the shifted run or the model.
+Each sample calibrates and converts the 64 levels once, without the shifted runs or the model.
 Every sample met the 1 LSB limit of error_lsb. offset_lsb is the mean offset of the 64 levels,
 which error_lsb removes and which calibration does not measure.
 
@@ -500,70 +529,68 @@ which error_lsb removes and which calibration does not measure.
      - error_lsb (at most 1.0)
    * - tt
      - 1
-     - 1.4446
-     - +3.04
-     - 0.090
+     - 1.4449
+     - +3.06
+     - 0.064
    * - tt
      - 2
-     - 1.4443
+     - 1.4446
      - +0.72
-     - 0.097
+     - 0.032
    * - tt
      - 3
-     - 1.4485
-     - +0.58
-     - 0.084
+     - 1.4487
+     - +0.57
+     - 0.054
    * - tt
      - 4
-     - 1.4521
-     - -2.15
-     - 0.034
-   * - tt
-     - 5
-     - 1.4496
-     - +1.51
+     - 1.4526
+     - -2.18
      - 0.072
    * - tt
+     - 5
+     - 1.4499
+     - +1.52
+     - 0.081
+   * - tt
      - 6
-     - 1.4505
-     - -1.18
-     - 0.068
+     - 1.4507
+     - -1.20
+     - 0.050
    * - ss_hot
      - 1
-     - 1.4001
-     - +3.00
-     - 0.379
+     - 1.4021
+     - +2.97
+     - 0.406
    * - ss_hot
      - 2
-     - 1.3996
-     - +0.66
-     - 0.407
+     - 1.4019
+     - +0.64
+     - 0.418
    * - ss_hot
      - 3
-     - 1.4041
-     - +0.56
-     - 0.440
+     - 1.4063
+     - +0.52
+     - 0.416
    * - ss_hot
      - 4
-     - 1.4087
-     - -2.20
-     - 0.454
+     - 1.4108
+     - -2.19
+     - 0.444
    * - ss_hot
      - 5
-     - 1.4054
-     - +1.44
-     - 0.439
+     - 1.4077
+     - +1.45
+     - 0.423
    * - ss_hot
      - 6
-     - 1.4067
-     - -1.25
-     - 0.433
+     - 1.4088
+     - -1.24
+     - 0.431
 
-The pr-low run was made on an earlier revision, before the logic's code register, the one-multiplier
-solve, the new bootstrap cell, the 36-device comparator and the drawn sampling network. The model
-and stage mismatch records were made on this revision. The ss_hot samples read 0.38 to 0.45 LSB,
-near the 0.440 LSB of the stage without mismatch, whose worst level is the first one after
-calibration (see the design notes).
+The long records were made on this revision, with the 203 ohm ladder. The ss_hot samples read
+0.41 to 0.44 LSB, near the 0.450 LSB of the stage without mismatch, whose worst level is the first
+one after calibration (see the design notes).
 
 Each block's shortest bench was also run once at the crossings of the specification's ranges
 (slow and cold, fast and hot at 1.7 V, and the passives against the transistors), with every row

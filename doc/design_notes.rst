@@ -346,10 +346,10 @@ Skew not brought to 50 ps
    transmission gate of lvt devices on buffered phases.
 
 First level after calibration
-   error_lsb rose at the slow corners with the drawn network, to 0.44 LSB at ss_hot and 0.32 LSB
-   at ss_cold (``signoff sim signoff/lynstage.toml stage --corner X``). The worst level is the
-   first one, -787.5 mV, which follows the zero input of the conversions before it by a full
-   step, and at ss_hot its neighbours read 0.19 LSB. The MDAC's sampled input lags the bus by 2.4 to 2.8 ns at ss_hot (the
+   error_lsb rose at the slow corners with the drawn network, and it is now 0.45 LSB at ss_hot and
+   0.30 LSB at ss_cold (``signoff sim signoff/lynstage.toml stage --corner X``). The worst level
+   is the first one, -787.5 mV, which follows the zero input of the conversions before it by a
+   full step, and at ss_hot its neighbours read 0.14 LSB and no other level more than 0.18 LSB. The MDAC's sampled input lags the bus by 2.4 to 2.8 ns at ss_hot (the
    skew deck), so 21 ns of tracking leave 4e-4 to 6e-4 of the step, 0.3 to 0.5 mV. The stage read
    0.241 LSB at ss_hot before the drawing. The levels of that run were not kept, so whether its
    worst level was also the first one is not known.
@@ -404,34 +404,93 @@ Sampling skew had the opposite sign
    pfet lets go against the chain. The CI run gives +86, -62, 0 and -98 ps at tt, ss_hot, ss_cold
    and ff_cold, so the margin at ff_cold is 2 ps. Drawing the comparator will move these again.
 
-Ladder shift at ss_hot
-   The first CI run missed ladder_shift at ss_hot with 0.3125 LSB, and the first run on the
-   extracted core with 0.375 LSB (``signoff sim signoff/lynstage.toml stage --corner ss_hot``).
-   Only the levels that change region moved, by +2 to +5 corrected codes in regions 2 to 5 and
-   -3 to -6 in regions 11 to 14, so the calibrated jumps differed from the real ones. At level 16
-   the real jump was 1455 digitizer codes against a calibrated J_4 of 1448. The raw codes of
-   that calibration step were A 773, B -667, B -664, A 792, so the first conversion of the step
-   read 19 codes low. A transient of the stage without logic at ss_hot, with the calibration
-   controls driven step by step, showed why. When sel moves to the next tap, the bus settles
-   through the ladder and the mux onto about 2.7 pF and is still 0.56 mV short at the first
-   sampling instant, 0.09 mV at the second and none at the third. A B B A cancels a linear
-   drift but only half of a step that decays within one conversion, so each jump read about
-   0.56 mV x alpha / 2 low at ss_hot, and the levels that change region show it directly.
+First sample after a tap change
+   In calibration the bus is fed through the ladder and the mux, so the reset currents that
+   remove the previous sample from the MDAC's summing nodes and the comparators' top plates flow
+   through the string's differential resistance and reach the sample. After a tap change they
+   carry the 50 mV step of each tap, so the first A conversion of a step reads low against the
+   second. A B B A removes a linear drift but only half of a step that decays within one
+   conversion, so each jump came out low by half of that difference, and the levels that change
+   region in the shifted run moved by it. The stage bench prints the worst difference as
+   first_sample_codes.
 
-   The fix was tried on that transient first. Shorting busp to busn in pr (40 and 80 um lvt
-   pairs) left the first-sample error at 0.56 mV, because the taps themselves, not the bus's last
-   value, carry the disturbance. A ladder of 250 ohm segments cut it to 0.09 mV, but it raised
-   the ladder current, so the 50 ohm feeds pulled every threshold 2.4% inwards and only 4 levels
-   changed region in the shifted run at tt, below the 6 that the stage bench needs. A 410 ohm
-   string (w = 5.73 um, l = 5.8 um) behind a 30 um mux cut the first-sample error to 0.14 mV and
-   keeps 8 to 10 levels changing region. On the stage (``signoff sim signoff/lynstage.toml stage
-   --corner X`` and the CI run, extracted core) shift_lsb is 0.125 LSB at tt and ff_cold, 0.1875
-   LSB at ss_cold and 0.25 LSB at ss_hot, against 0.375 LSB before. The ladder draws about 120 uA instead of
-   98 uA, and the stage's power at tt went from 1.41 to 1.45 mW with the comparator changes.
+   The first string, 500 ohm segments behind a 10 um mux, missed ladder_shift at ss_hot with
+   0.3125 LSB. A 410 ohm string behind the 30 um mux met it with 0.25 LSB, but its first
+   conversions still read 16 codes low at ss_hot and 13 at ss_cold, and the jumps of units 2 to
+   6 and 10 to 14 were up to 7 codes short. Scratch transients of the first 24 calibration
+   conversions at ss_hot (the stage deck, extracted) sorted the causes. Taking the comparators'
+   bottom plates off the taps before the tap change, or shorting busp to busn in pr, changed
+   nothing. An ideal 10 ohm mux cut the difference from 15 to 12 codes, ideal fast summing-node
+   and top-plate resets to 1.5, and a string of a quarter the resistance to 2.6.
+
+   The segments are now 203 ohm (w = 5.73 um, l = 2.3 um). The two end segments are 178 ohm
+   (l = 1.86 um), so the 50 ohm feeds pull the thresholds in by 1.1 to 2.1% over the corners, as
+   the 410 ohm string did (1.3 to 1.8%), and the inward shifted run still moves 8 to 10 levels.
+   On the stage (``signoff sim signoff/lynstage.toml stage --corner X``, extracted):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - String
+        - tt
+        - ss_hot
+        - ss_cold
+        - ff_cold
+      * - first_sample_codes
+        - 410 ohm
+        - 3
+        - 16
+        - 13
+        - 0
+      * -
+        - 203 ohm
+        - 1
+        - 4
+        - 3
+        - 0
+      * - shift_lsb, worse of both directions
+        - 410 ohm
+        - 0.125
+        - 0.250
+        - 0.250
+        - 0.125
+      * -
+        - 203 ohm
+        - 0.063
+        - 0.125
+        - 0.125
+        - 0.063
+      * - error_lsb
+        - 410 ohm
+        - 0.104
+        - 0.440
+        - 0.322
+        - 0.038
+      * -
+        - 203 ohm
+        - 0.063
+        - 0.450
+        - 0.300
+        - 0.043
+
+   The short jumps also left a sawtooth in error_lsb at ss_hot, 0.315 LSB at levels 6 and 7,
+   which is gone. The ladder draws 210 to 285 uA instead of 105 to 145 uA, and the stage's power at tt rose
+   from 1.513 to 1.609 mW. The skew moved by -2 to +9 ps and the comparator offset not at all.
 
    The settle bench, run with the stage's own residues (+92 and -64 mV in regions 3, 8 and 13 at
    ss_hot), shows at most 0.14 mV of settling error and no dependence on the region beyond
-   0.04 mV, so the residue amplifier was not the cause.
+   0.04 mV, so the residue amplifier plays no part.
+
+Outward ladder shift moves few levels
+   The stage bench shifts the taps both ways. The 64 levels sit 12.5 mV beside the nominal
+   thresholds, and the feeds pull the thresholds 1.1 to 2.1% inwards, so the outward run moves 0
+   levels across a threshold at tt, ss_hot and ss_cold and 2 at ff_cold, and mostly compares two
+   calibrations at the same decisions. The inward run moves 8 to 10. Only the inward run's count
+   is held to six, because no placement of the thresholds gives six in both directions: from
+   the nominal thresholds and the 64 levels, a compression of 0 to 0.25% moves 6 each way, 1 to
+   2% moves 8 to 10 inwards and at most 2 outwards, and 3.5 to 4% moves 8 each way but takes
+   25 mV of the residue range at the outer thresholds.
 
 Comparator from 44 to 36 devices
    Two thirds of the stage's MOSFETs were in the 15 comparators, and device evaluation takes
@@ -478,7 +537,9 @@ crossings are slow_cold (ss, 1.7 V, -20 C, res and cap high), fast_hot_low (ff, 
 and cap low), and the passives against the transistors, ss_passives_low (ss, res and cap low)
 and ff_passives_high (ff, res and cap high). Both passive crossings run at 1.7 V and 85 C,
 because a sweep at 1.7 V over -20 and 85 C put the lowest loop gain, the longest settling and the
-highest switch resistances there. Every row was met, and no block stopped working.
+highest switch resistances there. Every row was met, and no block stopped working. The offset
+and ladder_ron cells, whose decks hold the ladder, were run again with the 203 ohm string
+(``make -j4 crossing.CORNER.BENCH``), and the trip points did not move.
 
 .. list-table::
    :header-rows: 1
@@ -535,10 +596,10 @@ highest switch resistances there. Every row was met, and no block stopped workin
    * - ladder
      - ladder_ron
      - ron_calmux_ohm (at most 1000)
-     - 73.0
-     - 87.3
-     - 106
-     - 87.7
+     - 71.7
+     - 86.6
+     - 105
+     - 86.7
 
 All 24 runs were made on this revision. The comparator runs without mismatch there, so its
 figure only shows that it still decides at the middle tap (0.25 mV is the bisection's step of
@@ -572,8 +633,8 @@ Kit's MIM mismatch smaller than noted
    mismatch samples, with sw_mm_cmim = 4.7e-3 and W and L in um after the 0.15 um edge bias.
    That is 0.094% for a 50 fF unit, not the 0.58% that a term of 2.8% would give. ``make
    model-mismatch`` reads the term from the kit, so the 100 seeds use 0.094%, and the worst
-   calibrated error is 0.103 LSB at tt and 0.171 LSB at ss_hot (model, this revision's block
-   runs). The bench's fixed unit errors of about 1% stay ten times larger.
+   calibrated error is 0.108 LSB at tt and 0.247 LSB at ss_hot (model, the datasheet's long
+   records). The bench's fixed unit errors of about 1% stay ten times larger.
 
 SNDR set by noise in calibration
    With the model's noise on, a full-scale sine gives about 66 dB, against 82 dB with the noise

@@ -35,7 +35,8 @@ First round
      - serious
      - The shifted run moves ladp and ladn 11.4 mV towards each other, so the outer thresholds move
        inwards by 20 mV and about eight levels change region.
-     - The stage bench counts the levels whose thermometer code changes and exits non-zero below six.
+     - The stage bench counts the levels whose thermometer code changes in the inward run and
+       exits non-zero below six. It also shifts the taps outwards and takes the worse shift.
    * - R3
      - A best-fit line through the reconstructed levels hid any error in alpha (a lost unit 16, a
        factor of two, too few Newton-Raphson steps).
@@ -245,3 +246,22 @@ simulates their extraction.
      - ``cells/wiring.sp``, used by mdac, subadc and stage and by the settle, loop, noise, hd3,
        bootsw, offset and skew decks and the model's block simulations. The settle bench (project
        rows settling and core_settling) and the bootsw bench run on the drawn network with it.
+
+Found on the built stage
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - At ss_hot the first calibration conversion after a tap change read 16 codes low, leaving
+       jumps 7 codes short.
+     - minor
+     - Ladder segments of 203 ohm, 25 ohm shorter at the ends.
+     - Stage bench: both shift directions, first_sample_codes.

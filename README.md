@@ -44,8 +44,9 @@ make test       # builds the logic and runs the tests
 ```
 
 `make stage` builds the logic and the layout, then runs `signoff sim signoff/lynstage.toml stage
---corner tt`: two transients of the whole stage side by side, which took about 16 CPU minutes
-each in the CI run and take more under load, and the model at the same 64 levels on the
+--corner tt`: three transients of the whole stage side by side (nominal, and the ladder taps
+shifted inwards and outwards), which took about 14 CPU minutes each in the CI run and take more
+under load, and the model at the same 64 levels on the
 parameters of its block simulations. `make signoff` runs every check of the stage configuration at
 every corner, and `.ci/run` does the whole of CI, including `signoff run signoff/mdac_core.toml`
 on the drawn blocks, and prints its own CPU minutes at the end. Outside CI, `make crossings` runs
@@ -77,33 +78,36 @@ extracted layouts, the ladder and the comparators from their schematics, and the
 blocks from `cells/wiring.sp`. "Model" means the real-number model with the parameters of
 its block simulations at the same corner. Stage and model figures are taken after calibration,
 and the others with no calibration. A figure is the worst over the corners listed. Both runs
-end in SIGNOFF PASS, and `signoff/pending` holds no item. The datasheet has every figure at every
+end in SIGNOFF PASS. `signoff/pending` holds one item, the configuration of the drawn sub-ADC,
+which waits for the comparator and the ladder to be drawn. The datasheet has every figure at every
 corner.
 
 | row | figure | limit | result | corners | source |
 |---|---|---|---|---|---|
-| convert_typical | stage.error_lsb | at most 1.0 LSB | 0.104 LSB | tt | extracted |
-| input_error | stage.error_lsb | at most 1.0 LSB | 0.440 LSB | tt, ss_hot, ss_cold, ff_cold | extracted |
-| ladder_shift | stage.shift_lsb | at most 0.3 LSB | 0.250 LSB | tt, ss_hot, ss_cold, ff_cold | extracted |
+| convert_typical | stage.error_lsb | at most 1.0 LSB | 0.063 LSB | tt | extracted |
+| input_error | stage.error_lsb | at most 1.0 LSB | 0.450 LSB | tt, ss_hot, ss_cold, ff_cold | extracted |
+| ladder_shift | stage.shift_lsb, the worse of T1 and T15 moved 20 mV inwards and 20 mV outwards | at most 0.3 LSB | 0.125 LSB | tt, ss_hot, ss_cold, ff_cold | extracted |
+| ladder_shift_inward (project) | stage.shift_inward_lsb, T1 and T15 moved 20 mV inwards | at most 0.3 LSB | 0.125 LSB | tt, ss_hot, ss_cold, ff_cold | extracted |
+| ladder_shift_outward (project) | stage.shift_outward_lsb, T1 and T15 moved 20 mV outwards | at most 0.3 LSB | 0.063 LSB | tt, ss_hot, ss_cold, ff_cold | extracted |
 | model_agreement | stage.model_lsb | at most 0.5 LSB | 0.242 LSB | tt, ss_hot, ss_cold, ff_cold | model against extracted |
-| sndr | model.sndr_db | at least 57 dB | 66.1 dB | tt, ss_hot, ss_cold, ff_cold | model, 12-bit back end |
-| sfdr (stretch) | model.sfdr_db | at least 68 dB | 69.5 dB | tt, ss_hot, ss_cold, ff_cold | model, 12-bit back end |
+| sndr | model.sndr_db | at least 57 dB | 66.0 dB | tt, ss_hot, ss_cold, ff_cold | model, 12-bit back end |
+| sfdr (stretch) | model.sfdr_db | at least 68 dB | 68.9 dB | tt, ss_hot, ss_cold, ff_cold | model, 12-bit back end |
 | hd3 | hd3.hd3_dbc | at most -56 dBc | -76.5 dBc | tt, ss_hot, ss_cold, ff_cold | extracted |
 | settling | settle.error_mv | at most 1.5 mV | 0.393 mV | tt, ss_hot, ss_cold, ff_cold | extracted |
 | core_settling | settle.error_mv | at most 1.5 mV | 0.393 mV | tt, ss_hot, ss_cold, ff_cold | extracted, every block of the bench drawn |
 | loop_stability | loop.phase_margin_deg | at least 60 deg | 113.2 deg | tt, ss_hot, ss_cold, ff_cold | extracted |
 | noise | noise.input_uvrms | at most 250 uVrms | 182.3 uVrms | tt, ss_hot | extracted, estimate from .noise plus kT/C |
 | comparator_offset | offset.offset_mv, 3 sigma of 30 seeded samples | within 30 mV | -22.2 to +23.8 mV | tt | comparator schematic, before trim |
-| power | power.total_mw | at most 5 mW | 1.513 mW | tt | extracted |
+| power | power.total_mw | at most 5 mW | 1.609 mW | tt | extracted |
 | logic_bench | logic.failures | 0 | 0 | once | logic around the model |
 | logic_reset | logic.reset_unknowns | 0 | 0 | once | logic in Icarus |
 | flow_violations | flow.violations | 0 | 0 | once | logic on sky130hd, routed |
 | flow_setup_slack | flow.setup_slack_ns | at least 0 ns | 0.241 ns | slow and fast, 5% derate | logic on sky130hd, routed |
 | flow_hold_slack | flow.hold_slack_ns | at least 0 ns | 0.199 ns | slow and fast, 5% derate | logic on sky130hd, routed |
-| calmux_ron (project) | ladder_ron.ron_calmux_ohm | at most 1000 ohm | 107 ohm | tt, ss_hot, ss_cold, ff_cold | schematic |
+| calmux_ron (project) | ladder_ron.ron_calmux_ohm | at most 1000 ohm | 106 ohm | tt, ss_hot, ss_cold, ff_cold | schematic |
 | prshort_ron (project) | settle.ron_prshort_ohm | at most 10 kohm | 8.41 kohm | tt, ss_hot, ss_cold, ff_cold | extracted |
 | opamp_load_noise (project) | opamp_noise.rload_share_pct | at least 2% | 4.96% | tt, ss_hot, ss_cold, ff_cold | opamp schematic |
-| skew (project) | model.skew_ps | within 100 ps | -92.3 to +92.1 ps | tt, ss_hot, ss_cold, ff_cold | extracted |
+| skew (project) | model.skew_ps | within 100 ps | -93.9 to +93.0 ps | tt, ss_hot, ss_cold, ff_cold | extracted |
 | bootsw_voltage (project) | bootsw.vmax_v | at most 1.98 V | 1.943 V | tt, ss_hot, ss_cold, ff_cold | extracted |
 | sndr_output (project) | model.sndr_output_db | at least 59 dB | 60.6 dB | tt, ss_hot, ss_cold, ff_cold | model, output word rounded to 10 bits |
 | drawn areas | mdac_core.area_um2, mdac_switches.area_um2, bootsw.area_um2 | reported | 14,610, 14,014 and 5,283 um2 | | layout |
