@@ -30,7 +30,8 @@ Ports
      - Function
    * - inp, inn
      - in
-     - differential input, 1.6 Vpp around vcm
+     - differential input, 1.6 Vpp around vcm, driven from 50 ohm a side. Every stage figure was
+       taken with that source.
    * - ladp, ladn
      - in
      - ladder feeds, vrefp and vrefn through 50 ohm
@@ -115,7 +116,8 @@ Timing
 The MDAC and the comparators sample at the fall of p1e. The logic takes the code and the decisions
 of conversion n at the rise of strobe n and sets the controls of conversion n + 1 at its fall,
 after p2 and pc have fallen. pr shorts the two bottom plates of every unit between conversions, so
-each sample starts from the same charge.
+the last decisions leave no charge on the units. At the slow corners each sample still keeps 4e-4
+to 6e-4 of the step from the previous input.
 
 Drawn blocks
 ------------
@@ -267,6 +269,13 @@ the wires between blocks from the estimates of ``cells/wiring.sp``. "Model" mean
 parameters of its block simulations at that corner. The stage runs give the 16 units fixed errors
 of -1.3% to +1.3% so that calibration has real mismatch to remove.
 
+After the four solve conversions at 0 V, the stage converts the 64 levels V_k = -787.5 mV + k x
+25 mV, k = 0 to 63, in ascending order. error_lsb is the worst difference between D x 97.66 uV and
+V_k after the mean offset of the 64 levels is removed, with the slope held at 1. At the slow
+corners a level that follows a large input step reads more error, because the sample keeps 4e-4
+to 6e-4 of the step: at ss_hot the first level, 787.5 mV from the 0 V before it, reads 0.45 LSB
+and its neighbours 0.14 LSB.
+
 .. list-table:: Whole stage (bench stage), extracted, after calibration
    :header-rows: 1
 
@@ -276,7 +285,7 @@ of -1.3% to +1.3% so that calibration has real mismatch to remove.
      - ss_hot
      - ss_cold
      - ff_cold
-   * - error_lsb, input error over 64 levels, slope held at 1 (LSB)
+   * - error_lsb, input error over the 64 ascending levels, slope held at 1, mean offset removed (LSB)
      - at most 1.0
      - 0.063
      - 0.450

@@ -84,8 +84,8 @@ corner.
 
 | row | figure | limit | result | corners | source |
 |---|---|---|---|---|---|
-| convert_typical | stage.error_lsb | at most 1.0 LSB | 0.063 LSB | tt | extracted |
-| input_error | stage.error_lsb | at most 1.0 LSB | 0.450 LSB | tt, ss_hot, ss_cold, ff_cold | extracted |
+| convert_typical | stage.error_lsb, 64 ascending levels, mean offset removed | at most 1.0 LSB | 0.063 LSB | tt | extracted |
+| input_error | stage.error_lsb, 64 ascending levels, mean offset removed | at most 1.0 LSB | 0.450 LSB | tt, ss_hot, ss_cold, ff_cold | extracted |
 | ladder_shift | stage.shift_lsb, the worse of T1 and T15 moved 20 mV inwards and 20 mV outwards | at most 0.3 LSB | 0.125 LSB | tt, ss_hot, ss_cold, ff_cold | extracted |
 | ladder_shift_inward (project) | stage.shift_inward_lsb, T1 and T15 moved 20 mV inwards | at most 0.3 LSB | 0.125 LSB | tt, ss_hot, ss_cold, ff_cold | extracted |
 | ladder_shift_outward (project) | stage.shift_outward_lsb, T1 and T15 moved 20 mV outwards | at most 0.3 LSB | 0.063 LSB | tt, ss_hot, ss_cold, ff_cold | extracted |
@@ -113,6 +113,12 @@ corner.
 | drawn areas | mdac_core.area_um2, mdac_switches.area_um2, bootsw.area_um2 | reported | 14,610, 14,014 and 5,283 um2 | | layout |
 | logic area | flow.cells, flow.area_um2 | reported | 2,580 cells, 31,843 um2 | | logic on sky130hd, routed |
 
+error_lsb converts the levels -787.5 mV + k x 25 mV, k = 0 to 63, in ascending order after the
+four solve conversions at 0 V, and removes their mean offset. At the slow corners a level that
+follows a large input step reads more error, because the sample keeps 4e-4 to 6e-4 of the
+step: at ss_hot the first level, 787.5 mV from the 0 V before it, reads 0.45 LSB and its
+neighbours 0.14 LSB.
+
 sndr and sfdr are figures of the stage with the 12-bit back end of the testbench, whose output D
 resolves 97.66 uV. A user of the whole 10-bit ADC sees D rounded to 1.5625 mV, whose ideal SNDR
 is 61.96 dB, and sndr_output gives that figure. The stage runs give the 16 units fixed errors
@@ -135,7 +141,7 @@ minutes and what the drawn network added.
 
 | port | direction | function |
 |---|---|---|
-| inp, inn | in | differential input, 1.6 Vpp around vcm |
+| inp, inn | in | differential input, 1.6 Vpp around vcm, driven from 50 ohm a side, the source with which every stage figure was taken |
 | ladp, ladn | in | ladder feeds, vrefp and vrefn through 50 ohm |
 | vrefp, vrefn | in | DAC references, 1.3 V and 0.5 V |
 | vcm | in | input and comparator common mode, 0.9 V |
