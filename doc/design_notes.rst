@@ -691,10 +691,11 @@ The stage command starts its two transients together but holds one of signoff's 
 every core given to signoff the four stage corners and the short benches put 12 or more
 simulators on 8 cores. A 20-period trial of the tt stage deck took 107 s of CPU time alone on one
 core, 125 and 126 s each when two shared one core, and 112 to 125 s each when four ran on four
-cores beside three other simulators. ``.ci/run`` therefore gives signoff half the cores, at least
-two, so the stage's eight transients run on eight cores. That run took 33 minutes on 8 cores
-against 43 before. On a 2-core machine signoff gets two cores, the two stage corners then share
-them four ways, and the run is bound by its CPU minutes, about 80 to 95 minutes.
+cores beside three other simulators. ``.ci/run`` then gave signoff half the cores, at least two,
+so the stage's eight transients ran on eight cores, and that run took 33 minutes on 8 cores
+against 43 before. It now gives a third, for the stage's three transients (below). On a 2-core
+machine signoff gets two cores, two stage corners then share them six ways, and the run is bound
+by its CPU minutes, about 80 to 100 minutes at the CPU time an iteration of this run.
 
 In the CI run after these cuts each stage transient took 5.4 ms of CPU time a Newton iteration
 (15.7 CPU minutes for 174,861 iterations at tt), against about 8 to 9 ms in the last run before
@@ -712,29 +713,29 @@ new comparator and bootstrap cells (174,861 at tt against 167,975 before both).
      - Rejected time points
      - CPU minutes
    * - tt
-     - nominal, shifted
-     - 170,527, 170,120
-     - 37,253, 37,181
-     - 7,815, 7,801
-     - 16.3, 16.2
+     - nominal, inward, outward
+     - 170,588, 170,376, 170,486
+     - 37,344, 37,229, 37,325
+     - 7,804, 7,862, 7,811
+     - 11.2, 11.7, 11.3
    * - ss_hot
-     - nominal, shifted
-     - 163,715, 163,720
-     - 35,776, 35,723
-     - 7,758, 7,796
-     - 16.0, 15.6
+     - nominal, inward, outward
+     - 163,799, 163,494, 164,057
+     - 35,758, 35,718, 35,813
+     - 7,848, 7,847, 7,893
+     - 11.3, 11.4, 11.4
    * - ss_cold
-     - nominal, shifted
-     - 177,670, 177,720
-     - 37,490, 37,467
-     - 8,374, 8,359
-     - 16.6, 17.2
+     - nominal, inward, outward
+     - 178,101, 177,864, 177,759
+     - 37,529, 37,492, 37,497
+     - 8,386, 8,359, 8,328
+     - 9.5, 10.3, 9.3
    * - ff_cold
-     - nominal, shifted
-     - 178,066, 178,368
-     - 38,394, 38,356
-     - 8,400, 8,435
-     - 16.8, 16.9
+     - nominal, inward, outward
+     - 178,246, 177,801, 178,101
+     - 38,399, 38,361, 38,325
+     - 8,453, 8,409, 8,467
+     - 10.0, 10.3, 9.7
 
 A stage transient holds 1,002 MOSFETs: 15 comparators of 36 (540), the sub-ADC's clock buffers
 (14), mdac_switches (294 extracted), two bootstrap switches of 37 (74), the extracted core (40), the
@@ -756,8 +757,23 @@ took 163,715 to 178,368 iterations, within 3% of the run before, at 5.6 to 5.9 m
 Newton iteration. The bootsw bench now simulates both bootstrap switches with the drawn switch
 row, the core and the comparators' sampling networks, so it went from 0.2 to 4.4 CPU minutes,
 and the model bench and its fault rose by about 8 minutes with the skew deck's tighter
-truncation error and the heavier network. The whole run took 182.2 CPU minutes, within the 200
-of the budget but over the 160 aimed at.
+truncation error and the heavier network. That run took 182.2 CPU minutes, within the 200 of
+the budget but over the 160 aimed at.
+
+The stage bench now runs a third transient, the ladder shifted outwards, so the stage's work grew
+by half: twelve transients of 163,494 to 178,246 iterations each, on the same 1,002 MOSFETs (the
+203 ohm ladder has as many devices as the 410 ohm one). With two transients a corner and signoff
+on half the cores, four stage corners would put twelve simulators on eight cores, and a trial of
+the four corners that way took 4.9 ms of CPU a Newton iteration. ``.ci/run`` therefore gives
+signoff a third of the cores, at least two, and the final run took 3.9 ms an iteration, so the
+stage's 2,070,672 iterations took 129.5 CPU minutes against 135.7 for 1,379,906 in the run
+before. The whole run took 161.9 CPU minutes and 41 minutes on 8 cores. The work, not the
+minutes, is what moves to a slower machine: at the 5.6 to 5.9 ms an iteration of the run before,
+the stage alone would take about 200 CPU minutes and the whole run about 240, over the budget. A
+relative tolerance of 5e-4 in place of 3e-4 took 12% fewer iterations in a 26-period trial at
+ss_hot and was not taken, because each corrected code of a level moves error_lsb or shift_lsb
+by 0.0625 LSB against the 0.02 that a solver setting may move them. Gear integration took 28%
+more iterations.
 
 These are the CPU minutes of the final CI run of ``.ci/run`` on a clean clone of this revision
 (8 cores, both configurations, summed over corners and samples). The whole figure is what the run
@@ -774,44 +790,44 @@ The stage's figure is its own count, and the flow's too.
      - CPU minutes
    * - lynstage
      - stage
-     - 4 corners, two transients and the model's block runs each
-     - 135.7 (33.5 tt, 32.6 ss_hot, 34.8 ss_cold, 34.8 ff_cold)
+     - 4 corners, three transients and the model's block runs each
+     - 129.5 (34.8 tt, 34.6 ss_hot, 29.6 ss_cold, 30.5 ff_cold)
    * - lynstage
      - model
      - 4 corners, block runs and the model
-     - 10.5
+     - 6.5
    * - lynstage
      - model under the planted ladder fault
      - 4 corners
-     - 7.6
-   * - lynstage
-     - offset
-     - 30 seeded samples at tt
-     - 5.8
-   * - lynstage
-     - hd3
-     - 4 corners
-     - 5.7
+     - 5.9
    * - lynstage
      - flow
      - once, one thread
-     - 5.0
+     - 4.9
+   * - lynstage
+     - offset
+     - 30 seeded samples at tt
+     - 3.7
+   * - lynstage
+     - hd3
+     - 4 corners
+     - 3.0
    * - lynstage
      - bootsw
      - 4 corners
-     - 4.4
+     - 3.0
    * - lynstage
      - power
      - tt
-     - 2.3
+     - 1.5
    * - lynstage
      - settle
      - 4 corners
-     - 0.9
+     - 0.6
    * - lynstage
      - settle under the planted opamp fault
      - 4 corners
-     - 0.8
+     - 0.6
    * - lynstage
      - loop, noise, ladder_ron, opamp_noise
      - 4, 2, 4 and 4 corners
@@ -823,7 +839,7 @@ The stage's figure is its own count, and the flow's too.
    * - mdac_core
      - settle
      - 4 corners
-     - 0.9
+     - 0.6
    * - mdac_core
      - drc, lvs, pex, lef and the two planted layout faults
      - once each
@@ -831,13 +847,13 @@ The stage's figure is its own count, and the flow's too.
    * - all
      - installs, build, tests, signoff itself and runs too short to sample
      -
-     - 2.2
+     - 1.8
    * - all
      - the whole ``.ci/run``
      -
-     - 182.2
+     - 161.9
 
-The run took 37 minutes on 8 cores and ended in SIGNOFF PASS for both configurations.
+The run took 41 minutes on 8 cores and ended in SIGNOFF PASS for both configurations.
 
 Logic
 -----

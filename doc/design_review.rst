@@ -225,8 +225,9 @@ simulates their extraction.
      - ``.ci/run`` prints its own CPU minutes at its end, and the design notes record them with
        every bench's minutes, the stage's iterations and time points, the MOSFET counts and the
        logic's cells for each CI run. The cuts: the logic from 5,405 to 2,580 cells, the comparator
-       from 44 to 36 devices, and signoff on half the cores. CI took 156.2 CPU minutes before the
-       drawing and 182.2 with the drawn network. The drawn blocks'
+       from 44 to 36 devices, and signoff on half the cores (a third since the stage runs three
+       transients). CI took 156.2 CPU minutes before the drawing, 182.2 with the drawn network and
+       161.9 with three stage transients. The drawn blocks'
        extracted MOSFET counts (bootsw 37 against 37, mdac_switches 294 against 286) are in the
        design notes.
    * - U4

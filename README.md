@@ -132,10 +132,11 @@ and 16 on each other's swap enable) by LVS, `tests/faults/ladder_segment_narrow.
 middle ladder segment drawn at the 1.41 um width) by the model bench's SNDR, and
 `tests/faults/logic_mid_unhalved.patch` (the corrector subtracting beta_15 unhalved) by the logic bench.
 
-The whole of `.ci/run` took 182.2 CPU minutes (user and system, as the run prints at its end) and
-37 minutes on 8 cores, within its budget of 200 but over the 160 it aims at. The stage's eight
-transients took 135.7 of them and the logic's flow 5.0. The design notes give every bench's CPU
-minutes and what the drawn network added.
+The whole of `.ci/run` took 161.9 CPU minutes (user and system, as the run prints at its end) and
+41 minutes on 8 cores, within its budget of 200 and near the 160 it aims at. The stage's twelve
+transients took 129.5 of them and the logic's flow 4.9. The stage's work grew by half with the
+outward shifted run, and at the CPU time an iteration of slower runs the whole would be about 240
+CPU minutes. The design notes give every bench's CPU minutes and iterations.
 
 ## Stage ports
 
