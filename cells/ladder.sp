@@ -5,7 +5,7 @@
 * resistor string, tap0 = ladn, tap16 = ladp
 * In calibration the bus is fed through the string, whose resistance sets how long
 * the sampling network's reset currents disturb the sample after a tap change. The
-* end segments are 25 ohm short, so the 50 ohm feeds pull the thresholds in by 1.5%.
+* end segments are 25 ohm short, so the 50 ohm feeds pull the thresholds in by 1.1 to 2.1%.
 xr1 ladn tap1 vss sky130_fd_pr__res_high_po w=5.73 l=1.86  $ 178 ohm, 25 ohm short, see above
 xr2 tap1 tap2 vss sky130_fd_pr__res_high_po w=5.73 l=2.3  $ 203 ohm, settles the first sample after a tap change
 xr3 tap2 tap3 vss sky130_fd_pr__res_high_po w=5.73 l=2.3
